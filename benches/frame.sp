@@ -1,0 +1,107 @@
+frame: whole channel under readout_ctrl
+.include benches/fixture.spice
+.include cells/channel.spice
+
+* supplies and references ramp together
+vdd VDD 0 pwl(0 0 10u {vdd})
+xvref VREF 0 reference level=0.45 start=0 ramp=10u
+xvrefs VREFS 0 reference level=1.25 start=0 ramp=10u
+ibias IBIAS 0 pwl(0 0 10u 5u)
+
+* detector: blank frames dark, then full scale at code 0 and 1x,
+* dark, and lit at code 3 and 4x; steps fall inside the ctia reset
+.param full=10n lit=6.25n step1=86.65u step2=109.15u step3=131.65u
+.csparam full={full} lit={lit} step1={step1} step2={step2} step3={step3}
+iph PHOTO 0 pwl(0 0 {step1} 0 {step1+10n} {full} {step2} {full} {step2+10n} 0 {step3} 0 {step3+10n} {lit})
+xpad PHOTO IN VDD 0 det_pad
+
+* lone kit unit, charged by the full-scale current
+xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+iunit 0 unit pwl(0 0 1u 0 1.01u {full} 21u {full} 21.01u 0)
+runit unit 0 1T
+
+xchan VDD 0 IN VREF VREFS IBIAS OUT rst_i rst_s smp cs0 cs1 cs2 cs3 gb gc channel
+xadc OUT 0 adc
+
+* sequencer inputs, 10 MHz clock
+vclk clk_a 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+vrstn rstn_a 0 pwl(0 0 20.02u 0 20.021u {vdd})
+vcsel0 csel0_a 0 pwl(0 0 120u 0 120.001u {vdd})
+vcsel1 csel1_a 0 pwl(0 0 120u 0 120.001u {vdd})
+vcsel2 csel2_a 0 0
+vcsel3 csel3_a 0 0
+vgsel0 gsel0_a 0 0
+vgsel1 gsel1_a 0 pwl(0 0 120u 0 120.001u {vdd})
+
+ain [clk_a rstn_a csel3_a csel2_a csel1_a csel0_a gsel1_a gsel0_a]
++ [clk rst_n csel3 csel2 csel1 csel0 gsel1 gsel0] pins_in
+.model pins_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=1e-10 fall_delay=1e-10
+
+actrl [clk rst_n csel3 csel2 csel1 csel0 gsel1 gsel0]
++ [rst_i_d rst_s_d smp_d cs3_d cs2_d cs1_d cs0_d gb_d gc_d valid_d] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/readout_ctrl.vvp"]
+
+aout [rst_i_d rst_s_d smp_d cs3_d cs2_d cs1_d cs0_d gb_d gc_d valid_d]
++ [rst_i_a rst_s_a smp_a cs3_a cs2_a cs1_a cs0_a gb_a gc_a valid] pins_out
+.model pins_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
+
+xp1 rst_i_a rst_i VDD 0 logic_pin
+xp2 rst_s_a rst_s VDD 0 logic_pin
+xp3 smp_a smp VDD 0 logic_pin
+xp4 cs0_a cs0 VDD 0 logic_pin
+xp5 cs1_a cs1 VDD 0 logic_pin
+xp6 cs2_a cs2 VDD 0 logic_pin
+xp7 cs3_a cs3 VDD 0 logic_pin
+xp8 gb_a gb VDD 0 logic_pin
+xp9 gc_a gc VDD 0 logic_pin
+
+.control
+save v(OUT) v(IN) v(unit) v(smp) v(rst_s) v(rst_i) v(valid) v(cs0) v(gc) v(xchan.ctia_out) v(xchan.gain_out) i(vdd) v(PHOTO)
+tran 5n 155.6u 0 20n
+
+* frame times from the sequencer's own edges
+meas tran t_blank when v(smp)=0.9 fall=3
+meas tran t_full when v(smp)=0.9 fall=4
+meas tran t_dark when v(smp)=0.9 fall=5
+meas tran t_lit when v(smp)=0.9 fall=6
+meas tran w_full when v(rst_s)=0.9 fall=4
+meas tran w_dark when v(rst_s)=0.9 fall=5
+meas tran w_lit when v(rst_s)=0.9 fall=6
+meas tran v_full_fall when v(valid)=0.9 fall=1
+meas tran v_dark_fall when v(valid)=0.9 fall=2
+meas tran v_lit_fall when v(valid)=0.9 fall=3
+meas tran v_first_rise when v(valid)=0.9 rise=1
+meas tran smp_first when v(smp)=0.9 fall=1
+meas tran rsts_first when v(rst_s)=0.9 fall=1
+meas tran rsti_first when v(rst_i)=0.9 fall=1
+meas tran rsti_rise when v(rst_i)=0.9 rise=1 from=30u
+meas tran rsts_rise when v(rst_s)=0.9 rise=1 from=30u
+
+* held outputs at the adc's hold, window starts 500 ns after release
+let t_blank_hold = t_blank + 1.4e-6
+meas tran held_blank find v(OUT) at=$&t_blank_hold
+meas tran held_full find v(OUT) when v(valid)=0.9 fall=1
+meas tran held_dark find v(OUT) when v(valid)=0.9 fall=2
+meas tran held_lit find v(OUT) when v(valid)=0.9 fall=3
+let a_full = w_full + 0.5e-6
+let a_lit = w_lit + 0.5e-6
+meas tran start_full find v(OUT) at=$&a_full
+meas tran start_lit find v(OUT) at=$&a_lit
+
+* lone unit slope over 16 us
+meas tran unit_a find v(unit) at=3u
+meas tran unit_b find v(unit) at=19u
+
+* supply power over the full-scale frame
+meas tran supply avg i(vdd) from=t_full to=t_dark
+
+echo frame_times $&t_blank $&t_full $&t_dark $&t_lit $&w_full $&w_dark $&w_lit > frame.txt
+echo valid_times $&v_full_fall $&v_dark_fall $&v_lit_fall $&v_first_rise >> frame.txt
+echo sequence $&smp_first $&rsti_rise $&rsts_rise $&rsti_first $&rsts_first >> frame.txt
+echo held $&held_blank $&held_full $&held_dark $&held_lit $&start_full $&start_lit >> frame.txt
+echo unit $&unit_a $&unit_b >> frame.txt
+echo supply $&supply >> frame.txt
+echo stimulus $&full $&lit $&step1 $&step2 $&step3 >> frame.txt
+wrdata frame_wave.dat v(OUT) v(smp) v(rst_i) v(rst_s) v(valid) v(xchan.ctia_out) v(xchan.gain_out)
+.endc
+.end

@@ -1,0 +1,284 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib measure.tcl]
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
+
+set pi [expr {acos(-1.0)}]
+set scratch [makeDirectory measure_scratch]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# loop gain a0 / ((1 + jf/p1)(1 + jf/p2)(1 + jf/p3)), 50 points a decade
+proc poles {a0 p1 p2 {p3 {}}} {
+    set rows {}
+    for {set k 0} {$k <= 450} {incr k} {
+        set freq [expr {10.0 * pow(10.0, $k / 50.0)}]
+        set re $a0
+        set im 0.0
+        foreach pole [list $p1 $p2 $p3] {
+            if {$pole eq ""} continue
+            set x [expr {$freq / $pole}]
+            set norm [expr {1.0 + $x * $x}]
+            set next_re [expr {($re + $im * $x) / $norm}]
+            set next_im [expr {($im - $re * $x) / $norm}]
+            set re $next_re
+            set im $next_im
+        }
+        lappend rows [list $freq $re $im]
+    }
+    return $rows
+}
+
+proc write_file {name text} {
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# integrator times a pole at its unity frequency: x^2 (1 + x^2) = 1
+test phase_margin-1 {integrator and a pole at the crossover} {
+    set margin [measure::phase_margin [poles 1e6 1.0 1e6]]
+    set x [expr {sqrt((sqrt(5.0) - 1.0) / 2.0)}]
+    near $margin [expr {90.0 - atan($x) * 180.0 / $pi}] 0.5
+} 1
+
+test phase_margin-2 {single pole gives 90 deg} {
+    near [measure::phase_margin [poles 1000.0 1e3 1e12]] 90.0 0.5
+} 1
+
+test phase_margin-3 {three poles unwrap past -180 deg} {
+    set x [expr {sqrt(pow(1000.0, 2.0 / 3.0) - 1.0)}]
+    near [measure::phase_margin [poles 1000.0 1e3 1e3 1e3]] [expr {180.0 - 3.0 * atan($x) * 180.0 / $pi}] 1.0
+} 1
+
+test phase_margin-4 {positive feedback is refused} -body {
+    set rows {}
+    foreach row [poles 1e6 1.0 1e6] {
+        lassign $row freq re im
+        lappend rows [list $freq [expr {-$re}] [expr {-$im}]]
+    }
+    measure::phase_margin $rows
+} -returnCodes error -match glob -result {*not positive*}
+
+test phase_margin-5 {no unity crossing is refused} -body {
+    measure::phase_margin [lrange [poles 1e6 1.0 1e6] 0 100]
+} -returnCodes error -match glob -result {*never falls*}
+
+test phase_margin-6 {gain below one at the start is refused} -body {
+    measure::phase_margin [poles 0.5 1.0 1e6]
+} -returnCodes error -match glob -result {*not above one*}
+
+test read_table-1 {wrdata columns are read} {
+    set path [write_file ac.dat " 1.000000e+01  2.0e+00  -1.0e-01\n 1.000000e+02  1.5e+00  -3.0e-01\n"]
+    measure::read_table $path 3
+} {{10.0 2.0 -0.1} {100.0 1.5 -0.3}}
+
+test read_table-2 {a missing file fails} -body {
+    measure::read_table [file join $scratch absent.dat] 3
+} -returnCodes error -match glob -result {no table*}
+
+test read_table-3 {a garbled line fails} -body {
+    measure::read_table [write_file bad.dat "1e1 2 -0.1\n1e2 abc 0.3\n"] 3
+} -returnCodes error -match glob -result {*not a number}
+
+test read_table-4 {a short line fails} -body {
+    measure::read_table [write_file short.dat "1e1 2 -0.1\n1e2 0.3\n"] 3
+} -returnCodes error -match glob -result {*2 columns*}
+
+test read_table-5 {nan fails} -body {
+    measure::read_table [write_file nan.dat "1e1 nan -0.1\n"] 3
+} -returnCodes error -match glob -result {*not a number}
+
+test read_table-6 {an empty file fails} -body {
+    measure::read_table [write_file empty.dat "\n"] 3
+} -returnCodes error -match glob -result {*no rows}
+
+# white noise through one pole fc, sampled T after a clamp:
+# 2 S0^2 (pi fc / 2) (1 - exp(-2 pi fc T))
+proc lorentzian {density corner} {
+    set rows {}
+    for {set k 0} {$k <= 160} {incr k} {
+        set freq [expr {10.0 * pow(10.0, $k / 20.0)}]
+        lappend rows [list $freq [expr {$density / sqrt(1.0 + pow($freq / $corner, 2))}]]
+    }
+    return $rows
+}
+
+proc clamped {density corner window} {
+    expr {sqrt(2.0 * $density * $density * $::pi * $corner / 2.0 * (1.0 - exp(-2.0 * $::pi * $corner * $window)))}
+}
+
+test window_noise-1 {wide band, the window adds a factor 2} {
+    set value [measure::window_noise [lorentzian 1e-6 1e5] 20e-6]
+    near $value [clamped 1e-6 1e5 20e-6] [expr {0.01 * $value}]
+} 1
+
+test window_noise-2 {band inside the window, the clamp removes the low end} {
+    set value [measure::window_noise [lorentzian 1e-6 5e3] 20e-6]
+    near $value [clamped 1e-6 5e3 20e-6] [expr {0.01 * $value}]
+} 1
+
+test window_noise-3 {a window twice as long is told apart} {
+    set value [measure::window_noise [lorentzian 1e-6 5e3] 40e-6]
+    list [near $value [clamped 1e-6 5e3 40e-6] [expr {0.01 * $value}]] \
+        [near $value [clamped 1e-6 5e3 20e-6] [expr {0.05 * $value}]]
+} {1 0}
+
+test window_noise-4 {falling frequencies fail} -body {
+    measure::window_noise {{1e3 1e-6} {1e2 1e-6}} 20e-6
+} -returnCodes error -match glob -result {*do not rise*}
+
+test window_noise-5 {a negative density fails} -body {
+    measure::window_noise {{1e2 1e-6} {1e3 -1e-6}} 20e-6
+} -returnCodes error -match glob -result {*not physical*}
+
+test window_noise-6 {one point fails} -body {
+    measure::window_noise {{1e2 1e-6}} 20e-6
+} -returnCodes error -match glob -result {*two points*}
+
+# first-order settling: tau ln(step / tol)
+proc exponential {t0 start final tau} {
+    set rows {}
+    for {set k 0} {$k <= 6000} {incr k} {
+        set time [expr {$k * 0.1e-9}]
+        if {$time < $t0} {
+            set value $start
+        } else {
+            set value [expr {$final + ($start - $final) * exp(-($time - $t0) / $tau)}]
+        }
+        lappend rows [list $time $value]
+    }
+    return $rows
+}
+
+test settle_time-1 {rising edge} {
+    set value [measure::settle_time [exponential 50e-9 0.45 1.25 25e-9] 50e-9 1.25 1e-3]
+    near $value [expr {25e-9 * log(800.0)}] 0.2e-9
+} 1
+
+test settle_time-2 {falling edge} {
+    set value [measure::settle_time [exponential 50e-9 1.25 0.45 25e-9] 50e-9 0.45 1e-3]
+    near $value [expr {25e-9 * log(800.0)}] 0.2e-9
+} 1
+
+test settle_time-3 {the step time counts} {
+    set value [measure::settle_time [exponential 100e-9 0.45 1.25 25e-9] 50e-9 1.25 1e-3]
+    near $value [expr {50e-9 + 25e-9 * log(800.0)}] 0.2e-9
+} 1
+
+test settle_time-4 {unsettled at the end fails} -body {
+    measure::settle_time [exponential 50e-9 0.45 1.25 250e-9] 50e-9 1.25 1e-3
+} -returnCodes error -match glob -result {*not settled*}
+
+test settle_time-5 {a wrong final value fails} -body {
+    measure::settle_time [exponential 50e-9 0.45 1.25 25e-9] 50e-9 1.30 1e-3
+} -returnCodes error -match glob -result {*not settled*}
+
+test settle_time-6 {a garbled row fails} -body {
+    measure::settle_time {{0 0.45} {1e-9}} 0 0.45 1e-3
+} -returnCodes error -match glob -result {*not {t v}}
+
+# quadratic bow e x^2 over x in 0..1: the fit leaves e/6 at the ends
+proc bowed {slope bow start} {
+    set xs {}
+    set ys {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        set x [expr {$k / 1000.0}]
+        lappend xs $x
+        lappend ys [expr {$start + $slope * $x + $bow * $x * $x}]
+    }
+    list $xs $ys
+}
+
+test inl_pct-1 {rising ramp with a bow} {
+    lassign [bowed 0.8 0.004 0.45] xs ys
+    near [measure::inl_pct $xs $ys 0.81] [expr {100.0 * 0.004 / 6.0 / 0.81}] 0.002
+} 1
+
+test inl_pct-2 {falling ramp with a bow} {
+    lassign [bowed -0.8 -0.004 1.25] xs ys
+    near [measure::inl_pct $xs $ys 0.81] [expr {100.0 * 0.004 / 6.0 / 0.81}] 0.002
+} 1
+
+test inl_pct-3 {a straight ramp has none} {
+    lassign [bowed 0.9 0.0 0.45] xs ys
+    near [measure::inl_pct $xs $ys 0.8] 0.0 1e-9
+} 1
+
+test inl_pct-4 {only the first span is fitted} {
+    set xs {}
+    set ys {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        set x [expr {$k / 1000.0}]
+        lappend xs $x
+        lappend ys [expr {$x < 0.8 ? $x : 0.8 + 0.2 * ($x - 0.8)}]
+    }
+    near [measure::inl_pct $xs $ys 0.8] 0.0 1e-9
+} 1
+
+test inl_pct-5 {a swing short of the span fails} -body {
+    lassign [bowed 0.5 0.0 0.45] xs ys
+    measure::inl_pct $xs $ys 0.8
+} -returnCodes error -match glob -result {*short of*}
+
+test inl_pct-6 {unequal lists fail} -body {
+    measure::inl_pct {0 1 2} {0 1} 0.8
+} -returnCodes error -match glob -result {*as many*}
+
+test check_levels-1 {levels in range pass} {
+    set path [write_file good.log "noise\nlevel ctia_out 0.452 0.40 1.40\nlevel gain_out 1.249 0.30 1.30\n"]
+    measure::check_levels $path
+} {ctia_out 0.452 gain_out 1.249}
+
+test check_levels-2 {a level out of range fails} -body {
+    measure::check_levels [write_file high.log "level ctia_out 1.79 0.40 1.40\n"]
+} -returnCodes error -match glob -result {level ctia_out at 1.79*}
+
+test check_levels-3 {a garbled level fails} -body {
+    measure::check_levels [write_file garbled.log "level ctia_out 0.4.5 0.40 1.40\n"]
+} -returnCodes error -match glob -result {garbled*}
+
+test check_levels-4 {no levels fail} -body {
+    measure::check_levels [write_file none.log "nothing here\n"]
+} -returnCodes error -match glob -result {no level*}
+
+test check_levels-5 {a missing log fails} -body {
+    measure::check_levels [file join $scratch absent.log]
+} -returnCodes error -match glob -result {no log*}
+
+test least-1 {smallest in either order} {
+    list [measure::least {61.5 48.2}] [measure::least {48.2 61.5}]
+} {48.2 48.2}
+
+test largest-1 {largest in either order} {
+    list [measure::largest {0.3 -1.2}] [measure::largest {-1.2 0.3}]
+} {0.3 0.3}
+
+test worst_abs-1 {farthest from zero in either order, sign kept} {
+    list [measure::worst_abs {0.4 -1.3}] [measure::worst_abs {-1.3 0.4}] [measure::worst_abs {1.3 -0.4}]
+} {-1.3 -1.3 1.3}
+
+test worst_abs-2 {a word fails} -body {
+    measure::worst_abs {0.4 nan}
+} -returnCodes error -match glob -result {*not a number}
+
+test least-2 {nothing to compare fails} -body {
+    measure::least {}
+} -returnCodes error -match glob -result {no values*}
+
+test least-3 {a word fails} -body {
+    measure::least {61.5 none}
+} -returnCodes error -match glob -result {*not a number}
+
+removeDirectory measure_scratch
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+if {$failed > 0} {
+    exit 1
+}

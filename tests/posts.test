@@ -1,0 +1,123 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
+set cases [file join $root tests cases]
+set scratch [makeDirectory posts_scratch]
+
+proc run_post {script folder} {
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_VDD) 1.8
+    if {[catch {exec tclsh [file join $::root benches post $script] 2>@1} output]} {
+        return "fails $output"
+    }
+    return $output
+}
+
+proc figure {output name} {
+    if {![regexp "(?n)^$name = (\\S+)$" $output -> value]} {
+        return none
+    }
+    return $value
+}
+
+# copy of a case with one line replaced
+proc variant {case name pattern replacement} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file copy [file join $::cases $case] $folder
+    set path [file join $folder frame.txt]
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    regsub -line $pattern $text $replacement text
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $folder
+}
+
+test frame-1 {known frame gives its errors} {
+    set output [run_post frame.tcl [file join $cases frame_ok]]
+    list [figure $output gain_err_pct] [figure $output track_err_pct] \
+        [figure $output power_mw] [figure $output carry_pct]
+} {-2.0000 11.1000 0.3600 0.9901}
+
+test frame-2 {a window one cycle short fails} -body {
+    run_post frame.tcl [variant frame_ok short {^frame_times (\S+) (\S+)} {frame_times \1 0.00010855259}]
+} -match glob -result {fails *window*}
+
+test frame-3 {valid during the blank frames fails} -body {
+    run_post frame.tcl [variant frame_ok early {^(valid_times \S+ \S+ \S+) \S+} {\1 4.3e-05}]
+} -match glob -result {fails *}
+
+test frame-4 {a photocurrent step outside the ctia reset fails} -body {
+    run_post frame.tcl [variant frame_ok step {^stimulus (\S+) (\S+) \S+} {stimulus \1 \2 8.62e-05}]
+} -match glob -result {fails *outside the ctia reset*}
+
+test frame-5 {a garbled value fails} -body {
+    run_post frame.tcl [variant frame_ok garbled {^supply .*} {supply nan}]
+} -match glob -result {fails *garbled*}
+
+test frame-6 {a missing line fails} -body {
+    run_post frame.tcl [variant frame_ok missing {^unit .*} {}]
+} -match glob -result {fails *no unit line*}
+
+test frame-7 {no measurements fail} -body {
+    run_post frame.tcl [makeDirectory empty_frame $scratch]
+} -match glob -result {fails *stopped before*}
+
+# loop gains of known margins: integrator with a pole at its unity
+# frequency (51.8 deg), and a single pole (90 deg)
+proc loop_file {folder name pole} {
+    set handle [open [file join $folder $name] w]
+    for {set k 0} {$k <= 400} {incr k} {
+        set freq [expr {10.0 * pow(10.0, $k / 50.0)}]
+        set x [expr {$freq / $pole}]
+        set w [expr {$freq / 1.0}]
+        # 1e6 / ((1 + jf) (1 + jx))
+        set re [expr {1e6 * (1.0 - $w * $x) / ((1.0 + $w * $w) * (1.0 + $x * $x))}]
+        set im [expr {-1e6 * ($w + $x) / ((1.0 + $w * $w) * (1.0 + $x * $x))}]
+        puts $handle "$freq $re $im"
+    }
+    close $handle
+}
+
+proc loop_case {name first second {levels "level ctia_out 0.45 0.40 1.40"}} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    loop_file $folder loop_a.dat $first
+    loop_file $folder loop_b.dat $second
+    set handle [open [file join $folder run.log] w]
+    puts $handle $levels
+    close $handle
+    return $folder
+}
+
+test loop-1 {least margin in either order} {
+    set one [figure [run_post loop.tcl [loop_case order1 1e6 1e12]] pm_deg]
+    set two [figure [run_post loop.tcl [loop_case order2 1e12 1e6]] pm_deg]
+    list [expr {abs($one - 51.83) < 0.5}] [expr {abs($two - 51.83) < 0.5}]
+} {1 1}
+
+test loop-2 {a level out of range fails} -body {
+    run_post loop.tcl [loop_case railed 1e6 1e12 "level ctia_out 1.75 0.40 1.40"]
+} -match glob -result {fails *outside*}
+
+test loop-3 {no loop files fail} -body {
+    set folder [makeDirectory noloop $scratch]
+    set handle [open [file join $folder run.log] w]
+    puts $handle "level ctia_out 0.45 0.40 1.40"
+    close $handle
+    run_post loop.tcl $folder
+} -match glob -result {fails *no loop gain files*}
+
+removeDirectory posts_scratch
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+if {$failed > 0} {
+    exit 1
+}
