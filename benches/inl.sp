@@ -1,0 +1,36 @@
+inl: driver output ramp at 0.25 pF and 1x
+.include benches/fixture.spice
+.include cells/channel.spice
+
+vdd VDD 0 {vdd}
+xvref VREF 0 reference level=0.45
+xvrefs VREFS 0 reference level=1.25
+ibias IBIAS 0 5u
+
+iph PHOTO 0 pwl(0 0 0.5u 0 0.51u 10n)
+xpad PHOTO IN VDD 0 det_pad
+xchan VDD 0 IN VREF VREFS IBIAS OUT rst_i rst_s smp cs0 cs1 cs2 cs3 gb gc channel
+xadc OUT 0 adc
+
+* ctia released at 1 us, gain stage and driver 0.5 us later
+vrsti rsti_a 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+vrsts rsts_a 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
+vhigh high_a 0 {vdd}
+vlow low_a 0 0
+xp1 rsti_a rst_i VDD 0 logic_pin
+xp2 rsts_a rst_s VDD 0 logic_pin
+xp3 high_a smp VDD 0 logic_pin
+xp4 low_a cs0 VDD 0 logic_pin
+xp5 low_a cs1 VDD 0 logic_pin
+xp6 low_a cs2 VDD 0 logic_pin
+xp7 low_a cs3 VDD 0 logic_pin
+xp8 low_a gb VDD 0 logic_pin
+xp9 low_a gc VDD 0 logic_pin
+
+.control
+save v(OUT)
+tran 10n 25u 0 20n
+linearize v(OUT)
+wrdata inl_out.dat v(OUT)
+.endc
+.end
