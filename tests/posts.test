@@ -115,6 +115,51 @@ test loop-3 {no loop files fail} -body {
     run_post loop.tcl $folder
 } -match glob -result {fails *no loop gain files*}
 
+# driver output: 0.45 V, up 0.8 V at 1.5 us, back at 3.5 us, first order
+proc settle_case {name rise fall {step 0.8}} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder settle.dat] w]
+    for {set k 0} {$k <= 5500} {incr k} {
+        set time [expr {$k * 1e-9}]
+        if {$time < 1.5e-6} {
+            set value 0.45
+        } elseif {$time < 3.5e-6} {
+            set value [expr {0.45 + $step * (1.0 - exp(-($time - 1.5e-6) / $rise))}]
+        } else {
+            set value [expr {0.45 + $step * exp(-($time - 3.5e-6) / $fall)}]
+        }
+        puts $handle "$time $value"
+    }
+    close $handle
+    set handle [open [file join $folder run.log] w]
+    puts $handle "edges 1.5e-6 3.5e-6 5.5e-6"
+    close $handle
+    return $folder
+}
+
+test settle-1 {slower edge in either order} {
+    set one [figure [run_post settle.tcl [settle_case slow_fall 20e-9 25e-9]] settle_ns]
+    set two [figure [run_post settle.tcl [settle_case slow_rise 25e-9 20e-9]] settle_ns]
+    set want [expr {25.0 * log(800.0)}]
+    list [expr {abs($one - $want) < 1.0}] [expr {abs($two - $want) < 1.0}]
+} {1 1}
+
+test settle-2 {a half-size step fails} -body {
+    run_post settle.tcl [settle_case half 20e-9 20e-9 0.4]
+} -match glob -result {fails *step*}
+
+test settle-3 {a log with no edges fails} -body {
+    set folder [settle_case noedges 20e-9 20e-9]
+    close [open [file join $folder run.log] w]
+    run_post settle.tcl $folder
+} -match glob -result {fails *no edges*}
+
+test settle-4 {an output still moving fails} -body {
+    run_post settle.tcl [settle_case slow 400e-9 400e-9]
+} -match glob -result {fails *still moves*}
+
 removeDirectory posts_scratch
 set failed $::tcltest::numTests(Failed)
 cleanupTests
