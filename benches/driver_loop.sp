@@ -3,8 +3,8 @@ driver loop gain with the gain stage ahead and the adc behind
 
 * supplies and references
 vdd VDD 0 {vdd}
-xvref VREF 0 reference level=0.45 start=0.45
-xvrefs VREFS 0 reference level=1.25 start=1.25
+xvref VREF 0 reference level=0.45
+xvrefs VREFS 0 reference level=1.25
 ibias IBIAS 0 5u
 xbias VDD 0 IBIAS ib_ctia ib_gain ib_drv bias
 xmctia ib_ctia ib_ctia 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

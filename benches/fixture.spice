@@ -13,9 +13,9 @@ rpad PHOTO IN 10
 .ends
 
 * reference pin, 50 ohm and 100 nF
-* start equal to level gives a settled reference from t = 0
-.subckt reference OUT VSS level=0.45 start=0.45 ramp=1u
-vsrc src VSS dc {level} pwl(0 {start} {ramp} {level})
+* settled from t = 0 unless rise=1 ramps it up from zero
+.subckt reference OUT VSS level=0.45 rise=0 ramp=10u
+vsrc src VSS dc {level} pwl(0 {level * (1 - rise)} {ramp} {level})
 rsrc src OUT 50
 cpin OUT VSS 100n
 .ends

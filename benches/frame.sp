@@ -4,8 +4,8 @@ frame: whole channel under readout_ctrl
 
 * supplies and references ramp together
 vdd VDD 0 pwl(0 0 10u {vdd})
-xvref VREF 0 reference level=0.45 start=0 ramp=10u
-xvrefs VREFS 0 reference level=1.25 start=0 ramp=10u
+xvref VREF 0 reference level=0.45 rise=1 ramp=10u
+xvrefs VREFS 0 reference level=1.25 rise=1 ramp=10u
 ibias IBIAS 0 pwl(0 0 10u 5u)
 
 * detector: blank frames dark, then full scale at code 0 and 1x,

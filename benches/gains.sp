@@ -67,7 +67,7 @@ while code < 16
   let code = code + 1
 end
 
-* every stage gain at code 0, 0.6 V of gain stage ramp in 2.5 us
+* every stage gain at code 0, 0.5 V of gain stage ramp in 2 us, a microsecond after release
 alterparam sel0 = 0
 alterparam sel1 = 0
 alterparam sel2 = 0
@@ -83,9 +83,9 @@ while stage < 3
   alterparam photo = $&current
   reset
   tran 5n 5u 0 10n
-  meas tran ca find v(xchan.ctia_out) at=2u
+  meas tran ca find v(xchan.ctia_out) at=2.5u
   meas tran cb find v(xchan.ctia_out) at=4.5u
-  meas tran ga find v(xchan.gain_out) at=2u
+  meas tran ga find v(xchan.gain_out) at=2.5u
   meas tran gb find v(xchan.gain_out) at=4.5u
   echo stage $&gain $&ca $&cb $&ga $&gb >> gains.txt
   setplot const

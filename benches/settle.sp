@@ -4,7 +4,7 @@ driver settling into the adc
 
 * supplies and references
 vdd VDD 0 {vdd}
-xvref VREF 0 reference level=0.45 start=0.45
+xvref VREF 0 reference level=0.45
 ibias IBIAS 0 5u
 xbias VDD 0 IBIAS ib_ctia ib_gain ib_drv bias
 
