@@ -160,6 +160,75 @@ test settle-4 {an output still moving fails} -body {
     run_post settle.tcl [settle_case slow 400e-9 400e-9]
 } -match glob -result {fails *still moves*}
 
+# codes with a known slope error: code 5 reads 0.5 % high, code 9 0.8 % low
+proc gains_case {name {codes 16} {stage_gain 3.98}} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder gains.txt] w]
+    puts $handle "unit_current 25e-9"
+    for {set code 0} {$code < $codes} {incr code} {
+        set current [expr {25e-9 * ($code + 1)}]
+        set ramp [expr {$current * 2.5e-6 / (($code + 1) * 0.26e-12)}]
+        set scale [expr {$code == 5 ? 1.005 : ($code == 9 ? 0.992 : 1.0)}]
+        puts $handle "code $code $current 0.5 [expr {0.5 + $ramp * $scale}] 0.1 [expr {0.1 + 25e-9 * 2.5e-6 / 0.26e-12}]"
+    }
+    puts $handle "stage 1 0.5 0.7 1.2 1.0"
+    puts $handle "stage 2 0.5 0.7 1.2 0.8"
+    puts $handle "stage 4 0.5 0.6 1.2 [expr {1.2 - 0.1 * $stage_gain}]"
+    close $handle
+    return $folder
+}
+
+test gains-1 {largest code and stage errors} {
+    set output [run_post gains.tcl [gains_case known]]
+    list [figure $output slope_err_pct] [figure $output stage_err_pct]
+} {0.8000 0.5000}
+
+test gains-2 {a stage error above the others is the one printed} {
+    figure [run_post gains.tcl [gains_case high_stage 16 4.06]] stage_err_pct
+} 1.5000
+
+test gains-3 {a missing code fails} -body {
+    run_post gains.tcl [gains_case short 15]
+} -match glob -result {fails *15 capacitor codes*}
+
+test gains-4 {a garbled line fails} -body {
+    set folder [gains_case garbled]
+    set handle [open [file join $folder gains.txt] a]
+    puts $handle "stage 4 0.5 x 1.2 0.8"
+    close $handle
+    run_post gains.tcl $folder
+} -match glob -result {fails *garbled*}
+
+# driver ramp 0.45 V plus 0.8 V in 20 us with a bow of 2 mV
+proc inl_case {name bow {slope 0.04e6}} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder inl_out.dat] w]
+    for {set k 0} {$k <= 2500} {incr k} {
+        set time [expr {$k * 10e-9}]
+        set share [expr {max(0.0, ($time - 2e-6) / 20e-6)}]
+        puts $handle "$time [expr {0.45 + $slope * max(0.0, $time - 2e-6) + $bow * $share * $share}]"
+    }
+    close $handle
+    return $folder
+}
+
+test inl-1 {a bowed ramp gives its fit residual} {
+    set value [figure [run_post inl.tcl [inl_case bowed 2e-3]] inl_pct]
+    expr {abs($value - 100.0 * 2e-3 / 6.0 / 0.8) < 0.003}
+} 1
+
+test inl-2 {a falling output fails} -body {
+    run_post inl.tcl [inl_case falling 0.0 -0.04e6]
+} -match glob -result {fails *does not rise*}
+
+test inl-3 {a short swing fails} -body {
+    run_post inl.tcl [inl_case short 0.0 0.02e6]
+} -match glob -result {fails *short of*}
+
 removeDirectory posts_scratch
 set failed $::tcltest::numTests(Failed)
 cleanupTests
