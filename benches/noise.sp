@@ -85,7 +85,7 @@ alter iph ac = 0
 alter v.xvref.vsrc ac = 1
 ac dec 10 2k 50k
 let ctia_gain = v(ctia_out)/v(VREF)
-wrdata beta_integrate.dat ctia_gain
+wrdata noise_gain.dat ctia_gain
 destroy $curplot
 alter v.xvref.vsrc ac = 0
 

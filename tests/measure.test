@@ -252,6 +252,40 @@ test check_levels-5 {a missing log fails} -body {
     measure::check_levels [file join $scratch absent.log]
 } -returnCodes error -match glob -result {no log*}
 
+# integrator 1 / (j 2 pi f C) with C = 2 pF: |H| 2 pi f = 5e11
+proc integrator {capacitance {tilt 0.0}} {
+    set rows {}
+    foreach freq {1e3 3e3 1e4 3e4 1e5} {
+        set magnitude [expr {(1.0 + $tilt * log10($freq / 1e3)) / (2.0 * $::pi * $freq * $capacitance)}]
+        lappend rows [list $freq 0.0 [expr {-$magnitude}]]
+    }
+    return $rows
+}
+
+test in_band-1 {an integrator gives its inverse capacitance} {
+    near [measure::in_band [integrator 2e-12] 1e4 1] 5e11 1e7
+} 1
+
+test in_band-2 {unscaled gain is the magnitude nearest the band} {
+    near [measure::in_band {{1e3 0.5 0} {1e4 0.502 0} {1e5 0.501 0}} 1.2e4 0] 0.502 1e-9
+} 1
+
+test in_band-3 {a gain 2 % off flat fails} -body {
+    measure::in_band [integrator 2e-12 0.01] 1e4 1
+} -returnCodes error -match glob -result {*not flat*}
+
+test echoed-1 {an echoed value is read} {
+    measure::echoed [write_file echo.log "noise\nreset_total 3.2e-5\n"] reset_total
+} 3.2e-5
+
+test echoed-2 {a missing value fails} -body {
+    measure::echoed [write_file noecho.log "noise\n"] reset_total
+} -returnCodes error -match glob -result {no positive reset_total*}
+
+test echoed-3 {a garbled value fails} -body {
+    measure::echoed [write_file badecho.log "reset_total 3.2e-5x\n"] reset_total
+} -returnCodes error -match glob -result {no positive reset_total*}
+
 test least-1 {smallest in either order} {
     list [measure::least {61.5 48.2}] [measure::least {48.2 61.5}]
 } {48.2 48.2}

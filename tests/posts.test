@@ -229,6 +229,58 @@ test inl-3 {a short swing fails} -body {
     run_post inl.tcl [inl_case short 0.0 0.02e6]
 } -match glob -result {fails *short of*}
 
+# noise: white 1 uV/rtHz through a 5 kHz pole, a chain of 16 uV/fC
+# (scaled by 2 pi f), an input node of 2 pF (noise gain 8 over 0.25 pF)
+proc noise_case {name {levels "level ctia_out 0.45 0.40 1.40"}} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    set spectrum {}
+    for {set k 0} {$k <= 160} {incr k} {
+        set freq [expr {10.0 * pow(10.0, $k / 20.0)}]
+        append spectrum "$freq [expr {1e-6 / sqrt(1.0 + pow($freq / 5e3, 2))}]\n"
+    }
+    foreach spectrum_file {noise_integrate.dat noise_bare.dat} {
+        set handle [open [file join $folder $spectrum_file] w]
+        puts -nonewline $handle $spectrum
+        close $handle
+    }
+    foreach {gain_file gain scaled} {gain_integrate.dat 16e9 1 gain_bare.dat 8e9 1 gain_ctia.dat 4e12 1 noise_gain.dat 8.0 0} {
+        set handle [open [file join $folder $gain_file] w]
+        foreach freq {3e3 1e4 3e4} {
+            set value [expr {$scaled ? $gain / (2.0 * $::pi * $freq) : $gain}]
+            puts $handle "$freq $value 0.0"
+        }
+        close $handle
+    }
+    set handle [open [file join $folder run.log] w]
+    puts $handle $levels
+    puts $handle "reset_total 1e-4"
+    close $handle
+    return $folder
+}
+
+set pi [expr {acos(-1.0)}]
+
+test noise-1 {known spectrum, chain gain and input node} {
+    set output [run_post noise.tcl [noise_case known]]
+    set volts [expr {sqrt(2.0 * 1e-12 * $pi * 5e3 / 2.0 * (1.0 - exp(-2.0 * $pi * 5e3 * 20e-6)))}]
+    set electron 1.602176634e-19
+    list [expr {abs([figure $output read_noise_e] / ($volts / 16e9 / $electron) - 1.0) < 0.01}] \
+        [expr {abs([figure $output read_noise_bare_e] / ($volts / 8e9 / $electron) - 1.0) < 0.01}] \
+        [expr {abs([figure $output reset_noise_e] / (1e-4 * 2e-12 / $electron) - 1.0) < 0.01}]
+} {1 1 1}
+
+test noise-2 {a railed output fails} -body {
+    run_post noise.tcl [noise_case railed "level gain_out 0.01 0.30 1.30"]
+} -match glob -result {fails *outside*}
+
+test noise-3 {a missing spectrum fails} -body {
+    set folder [noise_case missing]
+    file delete [file join $folder noise_bare.dat]
+    run_post noise.tcl $folder
+} -match glob -result {fails *no table*}
+
 removeDirectory posts_scratch
 set failed $::tcltest::numTests(Failed)
 cleanupTests

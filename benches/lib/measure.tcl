@@ -1,5 +1,5 @@
 namespace eval measure {
-    namespace export read_table phase_margin window_noise settle_time inl_pct check_levels least largest worst_abs
+    namespace export read_table phase_margin window_noise settle_time inl_pct check_levels least largest worst_abs in_band echoed number
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -294,4 +294,47 @@ proc measure::worst_abs {values} {
         if {abs($value) >= abs($result)} { set result $value }
     }
     return $result
+}
+
+# magnitude of a {f re im} table nearest the frequency band, times 2 pi f
+# when scaled (an integrator's gain), after checking that it is flat to
+# 1 % over the whole table
+proc measure::in_band {rows band scaled} {
+    variable pi
+    if {[llength $rows] == 0} {
+        error "no rows in band"
+    }
+    set values {}
+    set nearest {}
+    foreach row $rows {
+        lassign $row freq re im
+        if {$freq <= 0} {
+            error "frequency $freq is not positive"
+        }
+        set value [expr {hypot($re, $im) * ($scaled ? 2.0 * $pi * $freq : 1.0)}]
+        lappend values $value
+        if {$nearest eq "" || abs(log($freq / $band)) < abs(log([lindex $nearest 0] / $band))} {
+            set nearest [list $freq $value]
+        }
+    }
+    set low [measure::least $values]
+    set high [measure::largest $values]
+    if {$low <= 0 || $high / $low > 1.01} {
+        error "gain is not flat in band: [format %.4g $low] to [format %.4g $high]"
+    }
+    return [lindex $nearest 1]
+}
+
+# value of a 'NAME VALUE' line that a deck echoes into its log
+proc measure::echoed {path name} {
+    if {![file readable $path]} {
+        error "no log $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^$name\\s+(\\S+)\\s*\$" $text -> value] || [catch {measure::number $value}] || $value <= 0} {
+        error "no positive $name in $path"
+    }
+    return $value
 }
