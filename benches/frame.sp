@@ -8,9 +8,9 @@ xvref VREF 0 reference level=0.45 rise=1 ramp=10u
 xvrefs VREFS 0 reference level=1.25 rise=1 ramp=10u
 ibias IBIAS 0 pwl(0 0 10u 5u)
 
-* detector: blank frames dark, then full scale at code 0 and 1x,
-* dark, and lit at code 3 and 4x; steps fall inside the ctia reset
-.param full=10n lit=6.25n step1=86.65u step2=109.15u step3=131.65u
+* detector: blank frames dark, then full scale at code 0 and 1x, dark,
+* dark at code 3 and 4x, and lit there; steps fall inside the ctia reset
+.param full=10n lit=6.25n step1=86.65u step2=109.15u step3=154.15u
 .csparam full={full} lit={lit} step1={step1} step2={step2} step3={step3}
 iph PHOTO 0 pwl(0 0 {step1} 0 {step1+10n} {full} {step2} {full} {step2+10n} 0 {step3} 0 {step3+10n} {lit})
 xpad PHOTO IN VDD 0 det_pad
@@ -57,19 +57,21 @@ xp9 gc_a gc VDD 0 logic_pin
 
 .control
 save v(OUT) v(IN) v(unit) v(smp) v(rst_s) v(rst_i) v(valid) v(cs0) v(gc) v(xchan.ctia_out) v(xchan.gain_out) i(vdd) v(PHOTO)
-tran 5n 155.6u 0 20n
+tran 5n 178u 0 20n
 
 * frame times from the sequencer's own edges
 meas tran t_blank when v(smp)=0.9 fall=3
 meas tran t_full when v(smp)=0.9 fall=4
 meas tran t_dark when v(smp)=0.9 fall=5
-meas tran t_lit when v(smp)=0.9 fall=6
+meas tran t_dark3 when v(smp)=0.9 fall=6
+meas tran t_lit when v(smp)=0.9 fall=7
 meas tran w_full when v(rst_s)=0.9 fall=4
 meas tran w_dark when v(rst_s)=0.9 fall=5
-meas tran w_lit when v(rst_s)=0.9 fall=6
+meas tran w_lit when v(rst_s)=0.9 fall=7
 meas tran v_full_fall when v(valid)=0.9 fall=1
 meas tran v_dark_fall when v(valid)=0.9 fall=2
-meas tran v_lit_fall when v(valid)=0.9 fall=3
+meas tran v_dark3_fall when v(valid)=0.9 fall=3
+meas tran v_lit_fall when v(valid)=0.9 fall=4
 meas tran v_first_rise when v(valid)=0.9 rise=1
 meas tran smp_first when v(smp)=0.9 fall=1
 meas tran rsts_first when v(rst_s)=0.9 fall=1
@@ -77,16 +79,13 @@ meas tran rsti_first when v(rst_i)=0.9 fall=1
 meas tran rsti_rise when v(rst_i)=0.9 rise=1 from=30u
 meas tran rsts_rise when v(rst_s)=0.9 rise=1 from=30u
 
-* held outputs at the adc's hold, window starts 500 ns after release
+* held outputs at the adc's hold
 let t_blank_hold = t_blank + 1.4e-6
 meas tran held_blank find v(OUT) at=$&t_blank_hold
 meas tran held_full find v(OUT) when v(valid)=0.9 fall=1
 meas tran held_dark find v(OUT) when v(valid)=0.9 fall=2
-meas tran held_lit find v(OUT) when v(valid)=0.9 fall=3
-let a_full = w_full + 0.5e-6
-let a_lit = w_lit + 0.5e-6
-meas tran start_full find v(OUT) at=$&a_full
-meas tran start_lit find v(OUT) at=$&a_lit
+meas tran held_dark3 find v(OUT) when v(valid)=0.9 fall=3
+meas tran held_lit find v(OUT) when v(valid)=0.9 fall=4
 
 * lone unit slope over 16 us
 meas tran unit_a find v(unit) at=3u
@@ -95,10 +94,10 @@ meas tran unit_b find v(unit) at=19u
 * supply power over the full-scale frame
 meas tran supply avg i(vdd) from=t_full to=t_dark
 
-echo frame_times $&t_blank $&t_full $&t_dark $&t_lit $&w_full $&w_dark $&w_lit > frame.txt
-echo valid_times $&v_full_fall $&v_dark_fall $&v_lit_fall $&v_first_rise >> frame.txt
+echo frame_times $&t_blank $&t_full $&t_dark $&t_dark3 $&t_lit $&w_full $&w_dark $&w_lit > frame.txt
+echo valid_times $&v_full_fall $&v_dark_fall $&v_dark3_fall $&v_lit_fall $&v_first_rise >> frame.txt
 echo sequence $&smp_first $&rsti_rise $&rsts_rise $&rsti_first $&rsts_first >> frame.txt
-echo held $&held_blank $&held_full $&held_dark $&held_lit $&start_full $&start_lit >> frame.txt
+echo held $&held_blank $&held_full $&held_dark $&held_dark3 $&held_lit >> frame.txt
 echo unit $&unit_a $&unit_b >> frame.txt
 echo supply $&supply >> frame.txt
 echo stimulus $&full $&lit $&step1 $&step2 $&step3 >> frame.txt

@@ -13,13 +13,10 @@ xpcas_sink pcas IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 
 * tail gate filter
 * the tail copies pbias 22 times, and its current noise reaches IN through the
-* gate capacitance of xinput_n, so pbias is filtered near 7 kHz (1.8 Mohm, 13 pF)
+* gate capacitance of xinput_n, so pbias is filtered near 20 kHz (0.6 Mohm, 13 pF).
+* its 8 us time constant must settle within the three blank frames after reset
 xfilter_r0 pbias VDD f1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 0.3 Mohm; at w=0.42 the ss model bin has a negative pclm at -40 C
-xfilter_r1 f1 VDD f2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xfilter_r2 f2 VDD f3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xfilter_r3 f3 VDD f4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xfilter_r4 f4 VDD f5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xfilter_r5 f5 VDD ptail VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xfilter_r1 f1 VDD ptail VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xfilter_c0 VDD ptail VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41 ps=41 $ 3.3 pF of inverted gate
 xfilter_c1 VDD ptail VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41 ps=41
 xfilter_c2 VDD ptail VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41 ps=41

@@ -43,7 +43,7 @@ test frame-1 {known frame gives its errors} {
     set output [run_post frame.tcl [file join $cases frame_ok]]
     list [figure $output gain_err_pct] [figure $output track_err_pct] \
         [figure $output power_mw] [figure $output carry_pct]
-} {-2.0000 11.1000 0.3600 0.9901}
+} {-2.0000 11.1000 0.3600 0.9653}
 
 test frame-2 {a window one cycle short fails} -body {
     run_post frame.tcl [variant frame_ok short {^frame_times (\S+) (\S+)} {frame_times \1 0.00010855259}]

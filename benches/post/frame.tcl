@@ -24,10 +24,10 @@ foreach key {frame_times valid_times sequence held unit supply stimulus} {
         error "$path has no $key line"
     }
 }
-lassign $table(frame_times) t_blank t_full t_dark t_lit w_full w_dark w_lit
-lassign $table(valid_times) valid_full valid_dark valid_lit valid_first
+lassign $table(frame_times) t_blank t_full t_dark t_dark3 t_lit w_full w_dark w_lit
+lassign $table(valid_times) valid_full valid_dark valid_dark3 valid_lit valid_first
 lassign $table(sequence) smp_first rst_i_rise rst_s_rise rst_i_first rst_s_first
-lassign $table(held) held_blank held_full held_dark held_lit start_full start_lit
+lassign $table(held) held_blank held_full held_dark held_dark3 held_lit
 lassign $table(unit) unit_a unit_b
 lassign $table(supply) supply
 lassign $table(stimulus) full lit step1 step2 step3
@@ -49,21 +49,24 @@ expect "smp opening to rst_i rising" [cycles $smp_first $rst_i_rise] 1
 expect "smp opening to rst_s rising" [cycles $smp_first $rst_s_rise] 15
 expect "rst_i release to rst_s release" [cycles $rst_i_first $rst_s_first] 5
 expect "frame" [cycles $t_full $t_dark] 225
+expect "lit frame" [cycles $t_dark3 $t_lit] 225
+expect "smp opening to valid falling, lit frame" [cycles $t_lit $valid_lit] 14
 if {$valid_first < $t_blank} {
     error "sequence: valid rose before three blank frames had passed"
 }
-foreach step [list $step1 $step2 $step3] smp [list $t_blank $t_full $t_dark] {
+foreach step [list $step1 $step2 $step3] smp [list $t_blank $t_full $t_dark3] {
     if {$step < $smp + 150e-9 || $step > $smp + 1.9e-6} {
         error "photocurrent step at $step s lies outside the ctia reset after $smp s"
     }
 }
 
-# held output change over the window from 500 ns after release
+# held output change against the dark frame at the same code and gain,
+# over the window from the clamp's release to the sample
 set unit_kit [expr {$full * 16e-6 / ($unit_b - $unit_a)}]
-set change_full [expr {$held_full - $start_full}]
-set change_lit [expr {$held_lit - $start_lit}]
-set ideal_full [expr {1.0 * $full * ($t_full - $w_full - 0.5e-6) / 1.0}]
-set ideal_lit [expr {4.0 * $lit * ($t_lit - $w_lit - 0.5e-6) / 4.0}]
+set change_full [expr {$held_full - $held_blank}]
+set change_lit [expr {$held_lit - $held_dark3}]
+set ideal_full [expr {1.0 * $full * ($t_full - $w_full) / 1.0}]
+set ideal_lit [expr {4.0 * $lit * ($t_lit - $w_lit) / 4.0}]
 set errors_nominal {}
 set errors_kit {}
 foreach change [list $change_full $change_lit] ideal [list $ideal_full $ideal_lit] {
@@ -71,7 +74,7 @@ foreach change [list $change_full $change_lit] ideal [list $ideal_full $ideal_li
     lappend errors_kit [expr {100.0 * ($change * $unit_kit / $ideal - 1.0)}]
 }
 
-puts [format "held blank %.4f V, full %.4f V, dark %.4f V, lit %.4f V" $held_blank $held_full $held_dark $held_lit]
+puts [format "held blank %.4f V, full %.4f V, dark %.4f V, dark at code 3 and 4x %.4f V, lit %.4f V" $held_blank $held_full $held_dark $held_dark3 $held_lit]
 puts [format "change full %.4f V, lit %.4f V; kit unit %.2f fF" $change_full $change_lit [expr {$unit_kit * 1e15}]]
 puts [format "gain_err_pct = %.4f" [measure::worst_abs $errors_nominal]]
 puts [format "track_err_pct = %.4f" [measure::worst_abs $errors_kit]]
