@@ -75,7 +75,7 @@ proc panel {from to top title} {
 
 set height [expr {2 * $panel + 120}]
 set drawing_lines [list "viewbox 0 0 $width $height" "fill white" "rectangle 0,0 $width,$height" "font DejaVu-Sans"]
-lappend drawing_lines [panel 0 156e-6 30 "frame bench at tt: ramp, three blank frames, full scale, dark, lit (out red, ctia_out blue, gain_out green)"]
+lappend drawing_lines [panel 0 178e-6 30 "frame bench at tt: ramp, three blank frames, full scale, dark, dark and lit at code 3 and 4x (out red, ctia_out blue, gain_out green)"]
 lappend drawing_lines [panel 84e-6 112e-6 [expr {$panel + 90}] "full-scale frame: ctia reset, clamp, 20 us window, sample, hold, valid"]
 
 set directory [file dirname [info script]]
