@@ -46,17 +46,17 @@ The plan was reviewed before design work by reading and hand calculation, agains
      - Unsynchronised CSEL and GSEL latched at cycles 1 and 15 can give a setting never requested, or 0000 and 1111 on the latching edge.
      - serious
      - Two-flop synchroniser, one shadow register loaded at cycle 1 with a word equal on two successive cycles; CS from it at cycle 1, GB and GC at cycle 15.
-     - rtl/readout_ctrl.sv. The logic_tests bench that changes codes at cycles 1, 8 and 15 is not built yet and is listed in signoff/pending.
+     - logic_tests: tests/logic/readout_ctrl_tb.sv writes codes at cycle 8, on the latching edge and at cycle 15, and toggles them every cycle across the latch. Every frame's code and gain must be a word that was written, whole.
    * - D8
      - VALID falling on the edge that asserts RST_S costs 7.5 mV for 0.1 ns of skew.
      - serious
      - VALID high for cycles 4 to 13, falling 100 ns before RST_S.
-     - frame post checks VALID 4 and 14 cycles after SMP opens and samples the output at VALID's falling edge; logic_tests is pending.
+     - logic_tests checks VALID in cycles 4 to 13 of every frame. The frame post checks VALID 4 and 14 cycles after SMP opens and samples the output at VALID's falling edge.
    * - D9
      - The first frame after power-up is marked valid while VREF settles through 50 ohm and 100 nF.
      - serious
      - VALID low for the first three frames after RST_N is released.
-     - frame ramps VDD, VREF and VREFS together and its post fails if VALID rises before the third blank frame ends; logic_tests is pending.
+     - logic_tests checks VALID low in the first three frames after each release, also after a reset in mid-frame. The frame bench ramps VDD, VREF and VREFS together, and its post fails if VALID rises before the third blank frame ends.
    * - D10
      - The driver slew budget left out Cc and the feedback network.
      - minor
