@@ -60,39 +60,39 @@ save v(OUT) v(IN) v(unit) v(smp) v(rst_s) v(rst_i) v(valid) v(cs0) v(gc) v(xchan
 tran 5n 178u 0 20n
 
 * frame times from the sequencer's own edges
-meas tran t_blank when v(smp)=0.9 fall=3
-meas tran t_full when v(smp)=0.9 fall=4
-meas tran t_dark when v(smp)=0.9 fall=5
-meas tran t_dark3 when v(smp)=0.9 fall=6
-meas tran t_lit when v(smp)=0.9 fall=7
-meas tran w_full when v(rst_s)=0.9 fall=4
-meas tran w_dark when v(rst_s)=0.9 fall=5
-meas tran w_lit when v(rst_s)=0.9 fall=7
-meas tran v_full_fall when v(valid)=0.9 fall=1
-meas tran v_dark_fall when v(valid)=0.9 fall=2
-meas tran v_dark3_fall when v(valid)=0.9 fall=3
-meas tran v_lit_fall when v(valid)=0.9 fall=4
-meas tran v_first_rise when v(valid)=0.9 rise=1
-meas tran smp_first when v(smp)=0.9 fall=1
-meas tran rsts_first when v(rst_s)=0.9 fall=1
-meas tran rsti_first when v(rst_i)=0.9 fall=1
-meas tran rsti_rise when v(rst_i)=0.9 rise=1 from=30u
-meas tran rsts_rise when v(rst_s)=0.9 rise=1 from=30u
+meas tran t_blank when v(smp)=0.9 fall=3 > /dev/null
+meas tran t_full when v(smp)=0.9 fall=4 > /dev/null
+meas tran t_dark when v(smp)=0.9 fall=5 > /dev/null
+meas tran t_dark3 when v(smp)=0.9 fall=6 > /dev/null
+meas tran t_lit when v(smp)=0.9 fall=7 > /dev/null
+meas tran w_full when v(rst_s)=0.9 fall=4 > /dev/null
+meas tran w_dark when v(rst_s)=0.9 fall=5 > /dev/null
+meas tran w_lit when v(rst_s)=0.9 fall=7 > /dev/null
+meas tran v_full_fall when v(valid)=0.9 fall=1 > /dev/null
+meas tran v_dark_fall when v(valid)=0.9 fall=2 > /dev/null
+meas tran v_dark3_fall when v(valid)=0.9 fall=3 > /dev/null
+meas tran v_lit_fall when v(valid)=0.9 fall=4 > /dev/null
+meas tran v_first_rise when v(valid)=0.9 rise=1 > /dev/null
+meas tran smp_first when v(smp)=0.9 fall=1 > /dev/null
+meas tran rsts_first when v(rst_s)=0.9 fall=1 > /dev/null
+meas tran rsti_first when v(rst_i)=0.9 fall=1 > /dev/null
+meas tran rsti_rise when v(rst_i)=0.9 rise=1 from=30u > /dev/null
+meas tran rsts_rise when v(rst_s)=0.9 rise=1 from=30u > /dev/null
 
 * held outputs at the adc's hold
 let t_blank_hold = t_blank + 1.4e-6
-meas tran held_blank find v(OUT) at=$&t_blank_hold
-meas tran held_full find v(OUT) when v(valid)=0.9 fall=1
-meas tran held_dark find v(OUT) when v(valid)=0.9 fall=2
-meas tran held_dark3 find v(OUT) when v(valid)=0.9 fall=3
-meas tran held_lit find v(OUT) when v(valid)=0.9 fall=4
+meas tran held_blank find v(OUT) at=$&t_blank_hold > /dev/null
+meas tran held_full find v(OUT) when v(valid)=0.9 fall=1 > /dev/null
+meas tran held_dark find v(OUT) when v(valid)=0.9 fall=2 > /dev/null
+meas tran held_dark3 find v(OUT) when v(valid)=0.9 fall=3 > /dev/null
+meas tran held_lit find v(OUT) when v(valid)=0.9 fall=4 > /dev/null
 
 * lone unit slope over 16 us
-meas tran unit_a find v(unit) at=3u
-meas tran unit_b find v(unit) at=19u
+meas tran unit_a find v(unit) at=3u > /dev/null
+meas tran unit_b find v(unit) at=19u > /dev/null
 
 * supply power over the full-scale frame
-meas tran supply avg i(vdd) from=t_full to=t_dark
+meas tran supply avg i(vdd) from=t_full to=t_dark > /dev/null
 
 echo frame_times $&t_blank $&t_full $&t_dark $&t_dark3 $&t_lit $&w_full $&w_dark $&w_lit > frame.txt
 echo valid_times $&v_full_fall $&v_dark_fall $&v_dark3_fall $&v_lit_fall $&v_first_rise >> frame.txt

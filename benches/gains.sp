@@ -57,10 +57,10 @@ while code < 16
   alterparam photo = $&current
   reset
   tran 5n 5u 0 10n
-  meas tran a find v(xchan.ctia_out) at=2u
-  meas tran b find v(xchan.ctia_out) at=4.5u
-  meas tran ua find v(unit) at=2u
-  meas tran ub find v(unit) at=4.5u
+  meas tran a find v(xchan.ctia_out) at=2u > /dev/null
+  meas tran b find v(xchan.ctia_out) at=4.5u > /dev/null
+  meas tran ua find v(unit) at=2u > /dev/null
+  meas tran ub find v(unit) at=4.5u > /dev/null
   echo code $&code $&current $&a $&b $&ua $&ub >> gains.txt
   setplot const
   destroy all
@@ -83,10 +83,10 @@ while stage < 3
   alterparam photo = $&current
   reset
   tran 5n 5u 0 10n
-  meas tran ca find v(xchan.ctia_out) at=2.5u
-  meas tran cb find v(xchan.ctia_out) at=4.5u
-  meas tran ga find v(xchan.gain_out) at=2.5u
-  meas tran gb find v(xchan.gain_out) at=4.5u
+  meas tran ca find v(xchan.ctia_out) at=2.5u > /dev/null
+  meas tran cb find v(xchan.ctia_out) at=4.5u > /dev/null
+  meas tran ga find v(xchan.gain_out) at=2.5u > /dev/null
+  meas tran gb find v(xchan.gain_out) at=4.5u > /dev/null
   echo stage $&gain $&ca $&cb $&ga $&gb >> gains.txt
   setplot const
   destroy all

@@ -65,6 +65,10 @@ test frame-6 {a missing line fails} -body {
     run_post frame.tcl [variant frame_ok missing {^unit .*} {}]
 } -match glob -result {fails *no unit line*}
 
+test frame-8 {a failed measurement leaves a short line, which fails} -body {
+    run_post frame.tcl [variant frame_ok failed {^held (\S+) (\S+) (\S+)} {held \1 \2}]
+} -match glob -result {fails *failed measurement*}
+
 test frame-7 {no measurements fail} -body {
     run_post frame.tcl [makeDirectory empty_frame $scratch]
 } -match glob -result {fails *stopped before*}

@@ -19,9 +19,12 @@ foreach line [split [read $handle] \n] {
     set table([lindex $fields 0]) $values
 }
 close $handle
-foreach key {frame_times valid_times sequence held unit supply stimulus} {
+foreach {key count} {frame_times 8 valid_times 5 sequence 5 held 5 unit 2 supply 1 stimulus 5} {
     if {![info exists table($key)]} {
         error "$path has no $key line"
+    }
+    if {[llength $table($key)] != $count} {
+        error "$path: $key holds [llength $table($key)] values, expected $count (a failed measurement)"
     }
 }
 lassign $table(frame_times) t_blank t_full t_dark t_dark3 t_lit w_full w_dark w_lit
