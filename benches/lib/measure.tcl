@@ -3,14 +3,19 @@ namespace eval measure {
     variable pi [expr {acos(-1.0)}]
 }
 
-# rows of NCOLS numbers from an ngspice wrdata file
-proc measure::read_table {path ncols} {
+proc measure::contents {path what} {
     if {![file readable $path]} {
-        error "no table $path"
+        error "no $what $path"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# rows of NCOLS numbers from an ngspice wrdata file
+proc measure::read_table {path ncols} {
+    set text [measure::contents $path table]
     set rows {}
     set number 0
     foreach line [split $text \n] {
@@ -221,12 +226,7 @@ proc measure::inl_pct {xs ys span} {
 # 'level NAME VALUE MIN MAX' lines of an ngspice log; any level out of
 # its range, a garbled one, or none at all is an error
 proc measure::check_levels {path} {
-    if {![file readable $path]} {
-        error "no log $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [measure::contents $path log]
     set count 0
     set report {}
     foreach line [split $text \n] {
@@ -327,12 +327,7 @@ proc measure::in_band {rows band scaled} {
 
 # value of a 'NAME VALUE' line that a deck echoes into its log
 proc measure::echoed {path name} {
-    if {![file readable $path]} {
-        error "no log $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [measure::contents $path log]
     if {![regexp -line "^$name\\s+(\\S+)\\s*\$" $text -> value] || [catch {measure::number $value}] || $value <= 0} {
         error "no positive $name in $path"
     }
