@@ -1,0 +1,62 @@
+Design failures
+===============
+
+Each note in doc/failures/ records one failure met while the first cut was designed on 2026-12-22: what was seen, its cause and the fix. The figures in a note come from ``signoff sim signoff/readout.toml BENCH --corner CORNER`` runs of the working tree at the time, or from the scratch transients and DC checks that the note names, before the fix went in. They are not rerun in CI. The figures that CI holds are in README.md.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Note
+     - Block
+     - Seen in
+   * - pad_diode
+     - bench pad model
+     - plain operating point at tt
+   * - reference_start
+     - bench reference model
+     - gains at tt
+   * - ctia_dc_path
+     - ctia_loop, noise
+     - ctia_loop at tt
+   * - ctia_gain
+     - ctia_ota
+     - DC sweep at tt
+   * - ctia_noise
+     - ctia_ota
+     - noise at tt
+   * - ctia_phase_margin
+     - ctia_ota
+     - ctia_loop at tt
+   * - ctia_filter_bin
+     - ctia_ota
+     - every CTIA bench at ss_cold
+   * - ctia_filter_settling
+     - ctia_ota
+     - frame in ``signoff run``, tt and ss_hot
+   * - int_bank_leakage
+     - int_bank
+     - DC check at tt, 85 C and ff_hot
+   * - ngspice_control_vectors
+     - ctia_loop
+     - ctia_loop at tt
+   * - gain_ota_margin
+     - gain_ota
+     - open-loop check and gain_loop at tt
+   * - gain_net_sample_charge
+     - gain_net
+     - scratch transient at tt
+   * - gain_loop_alterparam
+     - gain_loop
+     - gain_loop at tt
+   * - gain_loop_dc_path
+     - gain_loop
+     - gain_loop at tt and ss_hot
+   * - drv_ota_gain
+     - drv_ota
+     - driver_loop at tt
+   * - driver_loop_leakage
+     - driver_loop
+     - driver_loop at tt
+   * - control_parameters
+     - driver_loop
+     - driver_loop at tt
