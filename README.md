@@ -93,7 +93,7 @@ CPU seconds of one run at tt, from `/usr/bin/time signoff sim signoff/readout.to
 
 ## Layout of the project
 
-cells/ holds one block a file (leaves bias, ctia_ota, int_bank, gain_ota, gain_net, drv_ota and drv_net, which signoff lists as cells, and the parents ctia, gain_stage, driver and channel), benches/ the ngspice decks with their Tcl post-processing and benches/lib/measure.tcl, rtl/ the sequencer, tests/ the unit tests, the logic testbenches and the planted faults, signoff/ the configuration, the locked limits and the pending list, and doc/ the review table (doc/design_review.rst) and one note for each design failure met (doc/failures/).
+cells/ holds one block a file (leaves bias, ctia_ota, int_bank, gain_ota, gain_net, drv_ota and drv_net, which signoff lists as cells, and the parents ctia, gain_stage, driver and channel), benches/ the ngspice decks with their Tcl post-processing and benches/lib/measure.tcl, rtl/ the sequencer, tests/ the unit tests, the logic testbenches and the planted faults, signoff/ the configuration, the locked limits and the pending list, and doc/ the review table (doc/design_review.rst) and one note for each design failure met (doc/failures/, indexed in doc/failures.rst).
 
 ## Commands
 
