@@ -18,7 +18,7 @@ The CTIA integrates on 1 to 16 units of 0.25 pF. The units that a gain code leav
 
 ## Results
 
-Worst figure over the corners tt, ss_cold, ss_hot and ff_hot, and over the mismatch samples where a row has them, from spec/table.md of `.ci/run` on a clean clone of commit 508a17b (2026-12-22). Every figure is from the schematic with estimated wire loads; no block is drawn yet. Read noise is an estimate from .noise, since ngspice has no periodic noise analysis.
+Worst figure over the corners tt, ss_cold, ss_hot and ff_hot, and over the mismatch samples where a row has them, from spec/table.md of `.ci/run` on a clean clone of commit 47f9095 (2026-12-22; the run of commit 508a17b gave the same figures). Every figure is from the schematic with estimated wire loads; no block is drawn yet. Read noise is an estimate from .noise, since ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -76,7 +76,7 @@ readout_ctrl takes clk (10 MHz), rst_n (asserted asynchronously, released on the
 
 ## Bench CPU time
 
-CPU seconds of one run at tt, from `/usr/bin/time signoff sim signoff/readout.toml BENCH --corner tt --samples 0` at commit 508a17b, each including about 1 s of signoff's own start-up. CI runs every bench at four corners, offset with 30 mismatch samples and gains with 10 at each corner. The whole `.ci/run` took 3 min 33 s of wall time and 24 min 50 s of CPU on 8 cores.
+CPU seconds of one run at tt, from `/usr/bin/time signoff sim signoff/readout.toml BENCH --corner tt --samples 0` at commit 508a17b, each including about 1 s of signoff's own start-up. CI runs every bench at four corners, offset with 30 mismatch samples and gains with 10 at each corner. The whole `.ci/run` of commit 47f9095 took 4 min 19 s of wall time and 30 min 41 s of CPU on 8 cores, against the 30 minutes of wall time that CI aims at.
 
 | Bench | CPU at tt | Runs in CI |
 |---|---|---|
