@@ -16,7 +16,7 @@ xmgain ib_gain ib_gain 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 vrst rst_drive 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 xrst rst_drive rst VDD 0 logic_pin
 
-* input steps through the gain stage output impedance
+* input steps through 5 kohm, an estimate above the gain stage output impedance
 vin vin_src 0 pwl(0 1.25 1.5u 1.25 1.51u 0.45 3.5u 0.45 3.51u 1.25)
 rin vin_src vin 5k
 

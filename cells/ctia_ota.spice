@@ -16,11 +16,11 @@ xpcas_sink pcas IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 * gate capacitance of xinput_n, so pbias is filtered near 20 kHz (0.6 Mohm, 13 pF).
 * its 8 us time constant must settle within the three blank frames after reset
 xfilter_r0 pbias VDD f1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 0.3 Mohm; at w=0.42 the ss model bin has a negative pclm at -40 C
-xfilter_r1 f1 VDD ptail VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xfilter_r1 f1 VDD ptail VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ as xfilter_r0
 xfilter_c0 VDD ptail VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41 ps=41 $ 3.3 pF of inverted gate
-xfilter_c1 VDD ptail VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41 ps=41
-xfilter_c2 VDD ptail VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41 ps=41
-xfilter_c3 VDD ptail VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41 ps=41
+xfilter_c1 VDD ptail VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41 ps=41 $ as xfilter_c0
+xfilter_c2 VDD ptail VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41 ps=41 $ as xfilter_c0
+xfilter_c3 VDD ptail VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41 ps=41 $ as xfilter_c0
 
 * input pair
 xtail tail ptail VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=2 nf=22 ad=12.76 as=12.76 pd=100 ps=100 $ 22 units, 108 uA

@@ -2,56 +2,56 @@
 
 * sampling capacitors, bottom plates on VIN
 * group a, always selected
-xca1 top_a VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xca2 top_a VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xca3 top_a VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xca4 top_a VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xca1 top_a VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
+xca2 top_a VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
+xca3 top_a VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
+xca4 top_a VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
 
 * group b
-xcb1 top_b VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcb2 top_b VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcb3 top_b VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcb4 top_b VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcb1 top_b VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
+xcb2 top_b VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
+xcb3 top_b VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
+xcb4 top_b VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
 
 * group c
-xcc1 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcc2 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcc3 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcc4 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcc5 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcc6 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcc7 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcc8 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcc1 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
+xcc2 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
+xcc3 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
+xcc4 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
+xcc5 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
+xcc6 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
+xcc7 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
+xcc8 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
 
 * feedback capacitor, bottom plates on the driven output
-xcf1 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcf2 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcf3 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcf4 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcf1 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit, cfb of 4 units
+xcf2 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit, cfb of 4 units
+xcf3 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit, cfb of 4 units
+xcf4 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit, cfb of 4 units
 
 * reset
 * wide, so its pole with the 4 pF of sampling capacitors stays far above the crossover
-xinv_rst rst_n RST VDD VSS gain_net_inv
-xreset SUM rst_n OUT VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinv_rst rst_n RST VDD VSS gain_net_inv $ local phase
+xreset SUM rst_n OUT VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, pole far above the crossover
 
 * group phases
-xinv_a select_n_a SMP VDD VSS gain_net_inv
-xnand_b select_n_b SMP GB VDD VSS gain_net_nand
-xnand_c select_n_c SMP GC VDD VSS gain_net_nand
-xphase_a select_n_a sample_a tie_a VDD VSS gain_net_phase
-xphase_b select_n_b sample_b tie_b VDD VSS gain_net_phase
-xphase_c select_n_c sample_c tie_c VDD VSS gain_net_phase
+xinv_a select_n_a SMP VDD VSS gain_net_inv $ group select
+xnand_b select_n_b SMP GB VDD VSS gain_net_nand $ group select
+xnand_c select_n_c SMP GC VDD VSS gain_net_nand $ group select
+xphase_a select_n_a sample_a tie_a VDD VSS gain_net_phase $ break-before-make
+xphase_b select_n_b sample_b tie_b VDD VSS gain_net_phase $ break-before-make
+xphase_c select_n_c sample_c tie_c VDD VSS gain_net_phase $ break-before-make
 
 * sample switches
 * narrow, because their channel charge lands on the feedback capacitor when SMP opens
-xsample_a top_a sample_a SUM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_b top_b sample_b SUM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_c top_c sample_c SUM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsample_a top_a sample_a SUM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, its charge lands on cfb
+xsample_b top_b sample_b SUM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, its charge lands on cfb
+xsample_c top_c sample_c SUM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow, its charge lands on cfb
 
 * tie switches, wide since they carry the ctia load
-xtie_a top_a tie_a VREFS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtie_b top_b tie_b VREFS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtie_c top_c tie_c VREFS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtie_a top_a tie_a VREFS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, carries the ctia load
+xtie_b top_b tie_b VREFS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, carries the ctia load
+xtie_c top_c tie_c VREFS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, carries the ctia load
 
 * wire
 cw_sum SUM VSS 5f
@@ -67,29 +67,29 @@ cw_c top_c VSS 5f
 * SAMPLE and TIE close their switches when low. Each nand waits for the other
 * switch's gate to be high, so the two switches never close together.
 .subckt gain_net_phase SELECT_N SAMPLE TIE VDD VSS
-xselect select SELECT_N VDD VSS gain_net_inv
-xsample_n sample_n select TIE VDD VSS gain_net_nand
-xtie_n tie_n SELECT_N SAMPLE VDD VSS gain_net_nand
-xdelay_s sample_d sample_n VDD VSS gain_net_slow
-xdrive_s SAMPLE sample_d VDD VSS gain_net_inv
-xdelay_t tie_d tie_n VDD VSS gain_net_slow
-xdrive_t TIE tie_d VDD VSS gain_net_inv
+xselect select SELECT_N VDD VSS gain_net_inv $ local phase
+xsample_n sample_n select TIE VDD VSS gain_net_nand $ interlock
+xtie_n tie_n SELECT_N SAMPLE VDD VSS gain_net_nand $ interlock
+xdelay_s sample_d sample_n VDD VSS gain_net_slow $ non-overlap delay
+xdrive_s SAMPLE sample_d VDD VSS gain_net_inv $ switch gate driver
+xdelay_t tie_d tie_n VDD VSS gain_net_slow $ non-overlap delay
+xdrive_t TIE tie_d VDD VSS gain_net_inv $ switch gate driver
 .ends gain_net_phase
 
 .subckt gain_net_inv Y A VDD VSS
-xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small logic
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet for mobility
 .ends gain_net_inv
 
 * long channels for about 0.2 ns of non-overlap
 .subckt gain_net_slow Y A VDD VSS
-xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long for delay
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for delay
 .ends gain_net_slow
 
 .subckt gain_net_nand Y A B VDD VSS
-xn1 Y A mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 mid B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 Y A mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice the inverter nfet
+xn2 mid B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked, twice the inverter nfet
+xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the inverter pfet
+xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the inverter pfet
 .ends gain_net_nand

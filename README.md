@@ -43,7 +43,7 @@ The last line of that run was `SIGNOFF OPEN`: every open item is in signoff/pend
 
 The unused units' load on the CTIA output is worth little in this first cut. At tt the read noise is 339.4 e- with them and 356.3 e- with them disconnected, and the reset kT/C reported beside it is 923.5 e- (`signoff sim signoff/readout.toml noise --corner tt` at commit 508a17b). The gain stage's 16 Cs units always load the CTIA output as well, so the bank adds at most 3.75 pF to the 4 pF that is there at every code.
 
-The frame bench runs the whole channel under readout_ctrl in d_cosim: supply and references ramp together over 10 us, RST_N is released at 20 us, three blank frames pass, then a full-scale frame (10 nA, code 0, 1x), a dark frame, a dark frame at code 3 and 4x, and a lit frame there (6.25 nA). The output is held at VALID's falling edge. Each lit frame's held output is referred to the dark frame at the same code and gain, so the SMP pedestal (about 1 mV at 1x and 4 mV at 4x at tt) counts as offset, not gain. carry_pct is what the dark frame keeps of the full-scale one (0.03 % at tt). doc/frame.png shows the run at tt.
+The frame bench runs the whole channel under readout_ctrl in d_cosim: supply and references ramp together over 10 us, RST_N is released at 20 us, three blank frames pass, then a full-scale frame (10 nA, code 0, 1x), a dark frame, a dark frame at code 3 and 4x, and a lit frame there (6.25 nA). The output is held at VALID's falling edge. Each lit frame's held output is referred to the dark frame at the same code and gain, so the SMP pedestal (about 1 mV at 1x and 4 mV at 4x at tt, from the scratch transient in doc/failures/gain_net_sample_charge.rst) counts as offset, not gain. carry_pct is what the dark frame keeps of the full-scale one: 0.03 % at tt in `make` at commit 47f9095, where the held outputs were 0.4594 V blank, 1.2563 V full scale and 0.4596 V dark. doc/frame.png is drawn from that run.
 
 ![frame bench at tt](doc/frame.png)
 
