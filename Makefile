@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/readout.toml
 VVP := build/rtl/readout_ctrl.vvp
 
-.PHONY: all rtl lint unit test frame clean
+.PHONY: all rtl lint unit test frame crossings clean
 
 all: frame
 
@@ -19,6 +19,10 @@ lint:
 frame: rtl
 	$(SIGNOFF) sim $(CONFIG) frame --corner tt
 	@grep -E '^(held|change)' build/signoff/readout.sim.frame/spec/frame/tt/post.log
+
+# every analog bench at the crossings outside the locked corners, outside CI
+crossings: rtl
+	tclsh crossings/run.tcl
 
 unit:
 	tclsh tests/measure.test
