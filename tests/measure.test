@@ -310,6 +310,126 @@ test least-3 {a word fails} -body {
     measure::least {61.5 none}
 } -returnCodes error -match glob -result {*not a number}
 
+# white noise through one pole, lists of frequencies and densities
+proc pole_spectrum {density corner} {
+    set freqs {}
+    set densities {}
+    foreach row [lorentzian $density $corner] {
+        lappend freqs [lindex $row 0]
+        lappend densities [lindex $row 1]
+    }
+    return [list $freqs $densities]
+}
+
+# power of a one-pole spectrum between two frequencies
+proc pole_power {density corner low high} {
+    expr {$density * $density * $corner * (atan($high / $corner) - atan($low / $corner))}
+}
+
+test two_state-1 {equal states give the window weight} {
+    set result {}
+    foreach corner {5e3 1e5} {
+        lassign [pole_spectrum 1e-6 $corner] freqs densities
+        set value [expr {sqrt([measure::two_state_variance $freqs $densities $densities 20e-6 100e3])}]
+        lappend result [near $value [clamped 1e-6 $corner 20e-6] [expr {0.01 * $value}]]
+    }
+    set result
+} {1 1}
+
+# a narrow sample and a wide clamp: the sample is window-weighted below
+# 100 kHz and counted once above it, where the clamp adds; swapped, the
+# figure falls by a quarter
+test two_state-2 {unequal states, and swapped} {
+    lassign [pole_spectrum 1e-6 1e3] freqs narrow
+    lassign [pole_spectrum 5e-9 1e7] freqs wide
+    set tail [pole_power 1e-6 1e3 100e3 1e9]
+    set expected [expr {sqrt(pow([clamped 1e-6 1e3 20e-6], 2) - $tail + [pole_power 5e-9 1e7 100e3 1e9])}]
+    set value [expr {sqrt([measure::two_state_variance $freqs $narrow $wide 20e-6 100e3])}]
+    set swapped [expr {sqrt([measure::two_state_variance $freqs $wide $narrow 20e-6 100e3])}]
+    list [near $value $expected [expr {0.01 * $expected}]] [near $swapped $expected [expr {0.1 * $expected}]]
+} {1 0}
+
+test two_state-3 {spectra of different lengths fail} -body {
+    measure::two_state_variance {1e2 1e3 1e4} {1e-6 1e-6 1e-6} {1e-6 1e-6} 20e-6 100e3
+} -returnCodes error -match glob -result {*same two or more*}
+
+test two_state-4 {falling frequencies fail} -body {
+    measure::two_state_variance {1e3 1e2} {1e-6 1e-6} {1e-6 1e-6} 20e-6 100e3
+} -returnCodes error -match glob -result {*do not rise*}
+
+# wrdata with wr_vecnames and wr_singlescale: a device total, its
+# components, and the output total
+proc spectra_file {name total {garble {}}} {
+    set text " frequency frequency inoise_spectrum onoise.m.xa.msky onoise.m.xa.msky.id onoise.m.xa.msky.1overf onoise_r.xb.rpad onoise_r.xb.rpad_thermal onoise_spectrum\n"
+    foreach freq {1e2 1e3 1e4} {
+        append text "$freq $freq 1e-20 3e-9 2e-9 2.2e-9 4e-9 4e-9 $total\n"
+    }
+    if {$garble ne ""} {
+        append text "$garble\n"
+    }
+    write_file $name $text
+}
+
+test read_spectra-1 {device totals are kept, components dropped} {
+    set spectra [measure::read_spectra [spectra_file spectra.dat 5e-9]]
+    list [dict get $spectra frequency] [lsort [dict keys [dict get $spectra devices]]] \
+        [dict get $spectra devices onoise_r.xb.rpad] [dict get $spectra total]
+} {{100.0 1000.0 10000.0} {onoise.m.xa.msky onoise_r.xb.rpad} {4e-9 4e-9 4e-9} {5e-9 5e-9 5e-9}}
+
+test read_spectra-2 {devices that miss the total fail} -body {
+    measure::read_spectra [spectra_file lost.dat 7e-9]
+} -returnCodes error -match glob -result {*do not add up*}
+
+test read_spectra-3 {a garbled density fails} -body {
+    measure::read_spectra [spectra_file garbled.dat 5e-9 "1e5 1e5 1e-20 3e-9 2e-9 nan 4e-9 4e-9 5e-9"]
+} -returnCodes error -match glob -result {*not a density}
+
+test read_spectra-4 {a short row fails} -body {
+    measure::read_spectra [spectra_file short.dat 5e-9 "1e5 1e5 1e-20 3e-9"]
+} -returnCodes error -match glob -result {*4 columns*}
+
+test read_spectra-5 {a table without names fails} -body {
+    measure::read_spectra [write_file bare.dat "1e2 1e-9\n1e3 1e-9\n"]
+} -returnCodes error -match glob -result {*no header*}
+
+test read_spectra-6 {a missing file fails} -body {
+    measure::read_spectra [file join $scratch absent.dat]
+} -returnCodes error -match glob -result {no spectra*}
+
+proc flat_spectra {devices} {
+    set freqs {}
+    for {set k 0} {$k <= 120} {incr k} {
+        lappend freqs [expr {10.0 * pow(10.0, $k / 20.0)}]
+    }
+    set table [dict create]
+    foreach {name density} $devices {
+        dict set table $name [lrepeat [llength $freqs] $density]
+    }
+    dict create frequency $freqs total {} devices $table
+}
+
+test noise_blocks-1 {devices go to the first block that matches} {
+    set sample [flat_spectra {onoise.m.xctia.xa.m 1e-8 onoise.m.xdrv.xb.m 2e-8}]
+    set clamp [flat_spectra {onoise.m.xctia.xa.m 3e-8 onoise.m.xdrv.xb.m 0.0}]
+    set freqs [dict get $sample frequency]
+    set blocks [measure::noise_blocks $sample $clamp {ctia {*.xctia.*} rest {*}} 20e-6 100e3]
+    set ctia [measure::two_state_variance $freqs [lrepeat 121 1e-8] [lrepeat 121 3e-8] 20e-6 100e3]
+    set rest [measure::two_state_variance $freqs [lrepeat 121 2e-8] [lrepeat 121 0.0] 20e-6 100e3]
+    list [dict keys $blocks] [near [dict get $blocks ctia] $ctia [expr {1e-6 * $ctia}]] \
+        [near [dict get $blocks rest] $rest [expr {1e-6 * $rest}]] [expr {$ctia > $rest}]
+} {{ctia rest} 1 1 1}
+
+test noise_blocks-2 {a device in no block fails} -body {
+    set sample [flat_spectra {onoise.m.xctia.xa.m 1e-8 onoise.m.xdrv.xb.m 2e-8}]
+    measure::noise_blocks $sample $sample {ctia {*.xctia.*}} 20e-6 100e3
+} -returnCodes error -match glob -result {*belongs to no block}
+
+test noise_blocks-3 {different devices in the two states fail} -body {
+    set sample [flat_spectra {onoise.m.xctia.xa.m 1e-8}]
+    set clamp [flat_spectra {onoise.m.xctia.xc.m 1e-8}]
+    measure::noise_blocks $sample $clamp {ctia {*.xctia.*}} 20e-6 100e3
+} -returnCodes error -match glob -result {*different devices}
+
 removeDirectory measure_scratch
 set failed $::tcltest::numTests(Failed)
 cleanupTests

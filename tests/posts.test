@@ -235,55 +235,100 @@ test inl-3 {a short swing fails} -body {
 
 # noise: white 1 uV/rtHz through a 5 kHz pole, a chain of 16 uV/fC
 # (scaled by 2 pi f), an input node of 2 pF (noise gain 8 over 0.25 pF)
-proc noise_case {name {levels "level ctia_out 0.45 0.40 1.40"}} {
+# a chain of two devices: the ctia pair, narrow and only in the sample, and
+# the driver, wide and only in the clamp; the held gain is 0.4 V for 1.25 nA
+# over 20 us
+proc noise_spectra {folder name pair driver {garble {}}} {
+    set handle [open [file join $folder $name] w]
+    puts $handle " frequency frequency inoise_spectrum onoise.m.xctia.xota.xinput_p.m onoise.m.xctia.xota.xinput_p.m.id onoise.m.xdrv_ota.xm1.m onoise_spectrum"
+    for {set k 0} {$k <= 180} {incr k} {
+        set freq [expr {pow(10.0, $k / 20.0)}]
+        set first [expr {[lindex $pair 0] / sqrt(1.0 + pow($freq / [lindex $pair 1], 2))}]
+        set second [expr {[lindex $driver 0] / sqrt(1.0 + pow($freq / [lindex $driver 1], 2))}]
+        puts $handle "$freq $freq 1e-20 $first $first $second [expr {hypot($first, $second)}]"
+    }
+    if {$garble ne ""} {
+        puts $handle $garble
+    }
+    close $handle
+}
+
+proc noise_case {name {levels "level ctia_out 0.45 0.40 1.40"} {window 22.5e-6}} {
     set folder [file join $::scratch $name]
     file delete -force $folder
     file mkdir $folder
-    set spectrum {}
-    for {set k 0} {$k <= 160} {incr k} {
-        set freq [expr {10.0 * pow(10.0, $k / 20.0)}]
-        append spectrum "$freq [expr {1e-6 / sqrt(1.0 + pow($freq / 5e3, 2))}]\n"
-    }
-    foreach spectrum_file {noise_integrate.dat noise_bare.dat} {
-        set handle [open [file join $folder $spectrum_file] w]
-        puts -nonewline $handle $spectrum
-        close $handle
-    }
-    foreach {gain_file gain scaled} {gain_integrate.dat 16e9 1 gain_bare.dat 8e9 1 gain_ctia.dat 4e12 1 noise_gain.dat 8.0 0} {
-        set handle [open [file join $folder $gain_file] w]
-        foreach freq {3e3 1e4 3e4} {
-            set value [expr {$scaled ? $gain / (2.0 * $::pi * $freq) : $gain}]
-            puts $handle "$freq $value 0.0"
-        }
-        close $handle
+    foreach prefix {{} bare_} {
+        noise_spectra $folder ${prefix}sample.dat {1e-6 1e3} {0.0 1e7}
+        noise_spectra $folder ${prefix}clamp.dat {0.0 1e3} {5e-9 1e7}
     }
     set handle [open [file join $folder run.log] w]
     puts $handle $levels
+    puts $handle "ctia_cf 2.5e-13"
+    puts $handle "parasitic 0.08 0.12"
     puts $handle "reset_total 1e-4"
+    puts $handle "ctia_noise_gain 7.0"
+    puts $handle "held 2.5e-06 $window 0.85 0.45 1.25e-9"
     close $handle
     return $folder
 }
 
 set pi [expr {acos(-1.0)}]
 
-test noise-1 {known spectrum, chain gain and input node} {
+# the pair window-weighted below 100 kHz and counted once above; the driver
+# above 100 kHz only
+test noise-1 {known spectra, held gain and input node} {
     set output [run_post noise.tcl [noise_case known]]
-    set volts [expr {sqrt(2.0 * 1e-12 * $pi * 5e3 / 2.0 * (1.0 - exp(-2.0 * $pi * 5e3 * 20e-6)))}]
     set electron 1.602176634e-19
-    list [expr {abs([figure $output read_noise_e] / ($volts / 16e9 / $electron) - 1.0) < 0.01}] \
-        [expr {abs([figure $output read_noise_bare_e] / ($volts / 8e9 / $electron) - 1.0) < 0.01}] \
-        [expr {abs([figure $output reset_noise_e] / (1e-4 * 2e-12 / $electron) - 1.0) < 0.01}]
-} {1 1 1}
+    set gain [expr {0.4 * $electron / (1.25e-9 * 20e-6)}]
+    set tail [expr {1e-12 * 1e3 * (atan(1e9 / 1e3) - atan(100.0))}]
+    set pair [expr {2.0 * 1e-12 * $pi * 1e3 / 2.0 * (1.0 - exp(-2.0 * $pi * 1e3 * 20e-6)) - $tail}]
+    set driver [expr {25e-18 * 1e7 * (atan(1e9 / 1e7) - atan(1e5 / 1e7))}]
+    set read [expr {sqrt($pair + $driver) / $gain}]
+    list [expr {abs([figure $output read_noise_e] / $read - 1.0) < 0.01}] \
+        [expr {abs([figure $output read_noise_bare_e] / $read - 1.0) < 0.01}] \
+        [expr {abs([figure $output ctia_pair_e] / (sqrt($pair) / $gain) - 1.0) < 0.01}] \
+        [expr {abs([figure $output driver_e] / (sqrt($driver) / $gain) - 1.0) < 0.01}] \
+        [figure $output ctia_sinks_e] \
+        [expr {abs([figure $output reset_noise_e] / (1e-4 * 7.0 * 2.5e-13 / $electron) - 1.0) < 0.01}]
+} {1 1 1 1 0.0 1}
 
-test noise-2 {a railed output fails} -body {
+test noise-2 {the two states swapped give another figure} {
+    set folder [noise_case swapped]
+    file rename [file join $folder sample.dat] [file join $folder other.dat]
+    file rename [file join $folder clamp.dat] [file join $folder sample.dat]
+    file rename [file join $folder other.dat] [file join $folder clamp.dat]
+    set swapped [figure [run_post noise.tcl $folder] read_noise_e]
+    set known [figure [run_post noise.tcl [noise_case unswapped]] read_noise_e]
+    expr {abs($swapped / $known - 1.0) > 0.1}
+} 1
+
+test noise-3 {a railed output fails} -body {
     run_post noise.tcl [noise_case railed "level gain_out 0.01 0.30 1.30"]
 } -match glob -result {fails *outside*}
 
-test noise-3 {a missing spectrum fails} -body {
+test noise-4 {a missing clamp spectrum fails} -body {
     set folder [noise_case missing]
-    file delete [file join $folder noise_bare.dat]
+    file delete [file join $folder clamp.dat]
     run_post noise.tcl $folder
-} -match glob -result {fails *no table*}
+} -match glob -result {fails *no spectra*}
+
+test noise-5 {a garbled spectrum fails} -body {
+    set folder [noise_case garbled]
+    noise_spectra $folder clamp.dat {0.0 1e3} {5e-9 1e7} "1e10 1e10 1e-20 0.0 0.0 nan 1e-9"
+    run_post noise.tcl $folder
+} -match glob -result {fails *not a density*}
+
+test noise-6 {a window other than 20 us fails} -body {
+    run_post noise.tcl [noise_case short "level ctia_out 0.45 0.40 1.40" 12.5e-6]
+} -match glob -result {fails *window*}
+
+test noise-7 {a missing held line fails} -body {
+    set folder [noise_case unheld]
+    set handle [open [file join $folder run.log] w]
+    puts $handle "level ctia_out 0.45 0.40 1.40"
+    close $handle
+    run_post noise.tcl $folder
+} -match glob -result {fails *no held line*}
 
 removeDirectory posts_scratch
 set failed $::tcltest::numTests(Failed)

@@ -333,3 +333,182 @@ proc measure::echoed {path name} {
     }
     return $value
 }
+
+# noise spectra that ngspice's wrdata writes with wr_vecnames and
+# wr_singlescale: a dict of frequency, total (onoise_spectrum) and devices,
+# one density list for each device's own total. A component (.id, _thermal)
+# is dropped where its device's total is present, and the devices' powers
+# must add up to the total's
+proc measure::read_spectra {path} {
+    set text [measure::contents $path spectra]
+    set lines [split [string trim $text] \n]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $names 0] ne "frequency"} {
+        error "$path has no header of vector names"
+    }
+    set columns {}
+    foreach name $names {
+        lappend columns {}
+    }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "$path line $number: [llength $fields] columns, expected [llength $names]"
+        }
+        set index 0
+        foreach field $fields {
+            if {[catch {measure::number $field}] || $field < 0} {
+                error "$path line $number: '$field' is not a density"
+            }
+            lset columns $index end+1 [expr {double($field)}]
+            incr index
+        }
+    }
+    set freqs [lindex $columns 0]
+    if {[llength $freqs] < 2} {
+        error "$path holds fewer than two frequencies"
+    }
+    set previous 0.0
+    foreach freq $freqs {
+        if {$freq <= $previous} {
+            error "$path: frequencies do not rise at $freq Hz"
+        }
+        set previous $freq
+    }
+    set vectors [dict create]
+    foreach name [lrange $names 1 end] column [lrange $columns 1 end] {
+        dict set vectors $name $column
+    }
+    if {![dict exists $vectors onoise_spectrum]} {
+        error "$path has no onoise_spectrum"
+    }
+    set devices [dict create]
+    foreach name [dict keys $vectors] {
+        if {![string match onoise?*.* $name]} continue
+        set dot [string range $name 0 [string last . $name]-1]
+        set underscore [string range $name 0 [string last _ $name]-1]
+        if {![dict exists $vectors $dot] && ![dict exists $vectors $underscore]} {
+            dict set devices $name [dict get $vectors $name]
+        }
+    }
+    set total [dict get $vectors onoise_spectrum]
+    if {[dict size $devices] > 0} {
+        set index 0
+        foreach density $total {
+            set power 0.0
+            foreach column [dict values $devices] {
+                set power [expr {$power + pow([lindex $column $index], 2)}]
+            }
+            if {abs($power - $density * $density) > 0.02 * $density * $density} {
+                error "$path: device spectra do not add up to the total at [lindex $freqs $index] Hz"
+            }
+            incr index
+        }
+    }
+    return [dict create frequency $freqs total $total devices $devices]
+}
+
+# variance held after a clamp and a sample taken window seconds apart,
+# from the output spectra of the sample and the clamp, each in its own
+# state, on one frequency grid. Below band the two events are correlated
+# and the sample's spectrum takes the window weight 4 sin^2(pi f T);
+# above it their variances add
+proc measure::two_state_variance {freqs sample clamp window band} {
+    if {$window <= 0 || $band <= 0} {
+        error "window and band must be positive"
+    }
+    if {[llength $freqs] < 2 || [llength $sample] != [llength $freqs] || [llength $clamp] != [llength $freqs]} {
+        error "sample and clamp spectra need the same two or more frequencies"
+    }
+    set total 0.0
+    for {set index 1} {$index < [llength $freqs]} {incr index} {
+        set freq0 [lindex $freqs $index-1]
+        set freq1 [lindex $freqs $index]
+        if {$freq0 <= 0 || $freq1 <= $freq0} {
+            error "noise spectrum frequencies do not rise at $freq1 Hz"
+        }
+        set sample0 [expr {pow([lindex $sample $index-1], 2)}]
+        set sample1 [expr {pow([lindex $sample $index], 2)}]
+        set clamp0 [expr {pow([lindex $clamp $index-1], 2)}]
+        set clamp1 [expr {pow([lindex $clamp $index], 2)}]
+        if {$freq0 >= $band} {
+            set total [expr {$total + [measure::power_segment $freq0 $sample0 $freq1 $sample1] + [measure::power_segment $freq0 $clamp0 $freq1 $clamp1]}]
+            continue
+        }
+        set steps [expr {max(8, int(ceil(($freq1 - $freq0) * $window * 32)))}]
+        set width [expr {($freq1 - $freq0) / $steps}]
+        for {set step 0} {$step < $steps} {incr step} {
+            set freq [expr {$freq0 + ($step + 0.5) * $width}]
+            set power [measure::power_at $freq0 $sample0 $freq1 $sample1 $freq]
+            if {$freq < $band} {
+                set power [expr {$power * 4.0 * pow(sin($measure::pi * $freq * $window), 2)}]
+            } else {
+                set power [expr {$power + [measure::power_at $freq0 $clamp0 $freq1 $clamp1 $freq]}]
+            }
+            set total [expr {$total + $power * $width}]
+        }
+    }
+    return $total
+}
+
+# power at freq, interpolated in log-log between two points
+proc measure::power_at {freq0 power0 freq1 power1 freq} {
+    if {$power0 > 0 && $power1 > 0} {
+        return [expr {$power0 * pow($freq / $freq0, log($power1 / $power0) / log($freq1 / $freq0))}]
+    }
+    return [expr {$power0 + ($power1 - $power0) * ($freq - $freq0) / ($freq1 - $freq0)}]
+}
+
+# integral of the log-log interpolated power over one segment
+proc measure::power_segment {freq0 power0 freq1 power1} {
+    if {$power0 <= 0 || $power1 <= 0} {
+        return [expr {0.5 * ($power0 + $power1) * ($freq1 - $freq0)}]
+    }
+    set slope [expr {log($power1 / $power0) / log($freq1 / $freq0)}]
+    if {abs($slope + 1.0) < 1e-9} {
+        return [expr {$power0 * $freq0 * log($freq1 / $freq0)}]
+    }
+    return [expr {$power0 * $freq0 / ($slope + 1.0) * (pow($freq1 / $freq0, $slope + 1.0) - 1.0)}]
+}
+
+# two-state variance of each block, from the device spectra of both
+# states; classes is a list of {block pattern ...}, the first match wins,
+# and a device that matches none fails
+proc measure::noise_blocks {sample clamp classes window band} {
+    set freqs [dict get $sample frequency]
+    if {$freqs ne [dict get $clamp frequency]} {
+        error "sample and clamp spectra have different frequencies"
+    }
+    set devices [dict get $sample devices]
+    set others [dict get $clamp devices]
+    if {[lsort [dict keys $devices]] ne [lsort [dict keys $others]]} {
+        error "sample and clamp spectra hold different devices"
+    }
+    if {[dict size $devices] == 0} {
+        error "no device spectra"
+    }
+    set blocks [dict create]
+    foreach {block patterns} $classes {
+        dict set blocks $block 0.0
+    }
+    foreach name [dict keys $devices] {
+        set found {}
+        foreach {block patterns} $classes {
+            foreach pattern $patterns {
+                if {[string match $pattern $name]} {
+                    set found $block
+                    break
+                }
+            }
+            if {$found ne ""} break
+        }
+        if {$found eq ""} {
+            error "device $name belongs to no block"
+        }
+        set variance [measure::two_state_variance $freqs [dict get $devices $name] [dict get $others $name] $window $band]
+        dict set blocks $found [expr {[dict get $blocks $found] + $variance}]
+    }
+    return $blocks
+}

@@ -5,27 +5,79 @@ set log [file join $folder run.log]
 measure::check_levels $log
 
 set electron 1.602176634e-19
-set window 20e-6
-set band 10e3
+set band 100e3
 
-# read noise in electrons, referred through the chain's own charge gain
-proc read_noise {spectrum gain} {
-    global folder window electron band
-    set volts [measure::window_noise [measure::read_table [file join $folder $spectrum] 2] $window]
-    return [expr {$volts / [measure::in_band [measure::read_table [file join $folder $gain] 3] $band 1] / $electron}]
+# held gain from the lit and dark windows
+set text [measure::contents $log log]
+if {![regexp -line {^held\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $text -> clamp_time sample_time lit dark current]} {
+    error "no held line in $log"
+}
+foreach value [list $clamp_time $sample_time $lit $dark $current] {
+    measure::number $value
+}
+set window [expr {$sample_time - $clamp_time}]
+if {abs($window - 20e-6) > 0.2e-6} {
+    error "window of [format %.3f [expr {$window * 1e6}]] us is not the sequencer's 20 us"
+}
+set gain [expr {($lit - $dark) * $electron / ($current * $window)}]
+if {$gain <= 0} {
+    error "held output does not rise with the photocurrent"
 }
 
-set read [read_noise noise_integrate.dat gain_integrate.dat]
-set bare [read_noise noise_bare.dat gain_bare.dat]
+# parasitic capacitance of the summing nodes, as the clamp probe weights it
+if {![regexp -line {^parasitic\s+(\S+)\s+(\S+)\s*$} $text -> sum_cp drv_cp]} {
+    error "no parasitic line in $log"
+}
+foreach value [list $sum_cp $drv_cp] {
+    measure::number $value
+    if {$value < 0 || $value > 0.5} {
+        error "summing node parasitic of $value Cf is out of range"
+    }
+}
+
+# read noise of both states
+set sample [measure::read_spectra [file join $folder sample.dat]]
+set clamp [measure::read_spectra [file join $folder clamp.dat]]
+set freqs [dict get $sample frequency]
+if {$freqs ne [dict get $clamp frequency]} {
+    error "sample and clamp spectra have different frequencies"
+}
+set read [expr {sqrt([measure::two_state_variance $freqs [dict get $sample total] [dict get $clamp total] $window $band]) / $gain}]
+
+# bare bank; the unused units load only the ctia output, so the held gain stands
+set bare_sample [measure::read_spectra [file join $folder bare_sample.dat]]
+set bare_clamp [measure::read_spectra [file join $folder bare_clamp.dat]]
+set bare [expr {sqrt([measure::two_state_variance [dict get $bare_sample frequency] [dict get $bare_sample total] [dict get $bare_clamp total] $window $band]) / $gain}]
+
+# breakdown by block
+set classes {
+    ctia_pair {*.xctia.xota.xinput_*}
+    ctia_sinks {*.xctia.xota.xsink*}
+    ctia_rest {*.xctia.xota.*}
+    int_bank {*.xctia.xbank.*}
+    gain_stage {*.xgain_ota.* *.xgain_net.*}
+    driver {*.xdrv_ota.* *.xdrv_net.*}
+    bias {*.xbias.*}
+    pad {*.xpad.*}
+    references {*.xvref.* *.xvrefs.*}
+    logic_pins {*.xpin*}
+}
+set blocks [measure::noise_blocks $sample $clamp $classes $window $band]
+set sum [tcl::mathop::+ {*}[dict values $blocks]]
+if {abs(sqrt($sum) / $gain - $read) > 0.02 * $read} {
+    error "blocks add up to [format %.1f [expr {sqrt($sum) / $gain}]] e- against [format %.1f $read] e-"
+}
 
 # reset kT/C: noise at IN times the input node's capacitance, which is the
-# feedback capacitance over the ctia's feedback factor
-set feedback [expr {1.0 / [measure::in_band [measure::read_table [file join $folder gain_ctia.dat] 3] $band 1]}]
-set node [expr {$feedback * [measure::in_band [measure::read_table [file join $folder noise_gain.dat] 3] $band 0]}]
+# feedback capacitance times the ctia's noise gain
+set node [expr {[measure::echoed $log ctia_cf] * [measure::echoed $log ctia_noise_gain]}]
 set reset [expr {[measure::echoed $log reset_total] * $node / $electron}]
 
-puts [format "chain gain %.4f uV/e, input node %.3f pF" \
-    [expr {[measure::in_band [measure::read_table [file join $folder gain_integrate.dat] 3] $band 1] * $electron * 1e6}] [expr {$node * 1e12}]]
+puts [format "held gain %.4f uV/e over %.3f us, input node %.3f pF, summing nodes %.3f and %.3f Cf" \
+    [expr {$gain * 1e6}] [expr {$window * 1e6}] [expr {$node * 1e12}] $sum_cp $drv_cp]
 puts [format "read_noise_e = %.1f" $read]
 puts [format "reset_noise_e = %.1f" $reset]
 puts [format "read_noise_bare_e = %.1f" $bare]
+dict for {block variance} $blocks {
+    puts [format "%s_e = %.1f" $block [expr {sqrt($variance) / $gain}]]
+}
