@@ -88,6 +88,20 @@ echo level gain_out $&v(gain_out) 0.30 1.30
 echo level gain_sum $&v(gain_sum) 1.20 1.30
 echo level drv_out $&v(OUT) 0.40 1.40
 echo level drv_sum $&v(drv_sum) 0.40 0.50
+
+* saturation margin of the ctia's folded branches with its output at the start
+let margin = @m.xctia.xota.xsink_1.msky130_fd_pr__nfet_01v8[vds] - @m.xctia.xota.xsink_1.msky130_fd_pr__nfet_01v8[vdsat]
+echo level sink_1_margin $&margin 0.05 1.80
+let margin = @m.xctia.xota.xsink_2.msky130_fd_pr__nfet_01v8[vds] - @m.xctia.xota.xsink_2.msky130_fd_pr__nfet_01v8[vdsat]
+echo level sink_2_margin $&margin 0.05 1.80
+let margin = @m.xctia.xota.xcascode_n1.msky130_fd_pr__nfet_01v8[vds] - @m.xctia.xota.xcascode_n1.msky130_fd_pr__nfet_01v8[vdsat]
+echo level cascode_n1_margin $&margin 0.05 1.80
+let margin = @m.xctia.xota.xcascode_n2.msky130_fd_pr__nfet_01v8[vds] - @m.xctia.xota.xcascode_n2.msky130_fd_pr__nfet_01v8[vdsat]
+echo level cascode_n2_margin $&margin 0.05 1.80
+let margin = @m.xctia.xota.xcascode_p1.msky130_fd_pr__pfet_01v8[vds] - @m.xctia.xota.xcascode_p1.msky130_fd_pr__pfet_01v8[vdsat]
+echo level cascode_p1_margin $&margin 0.05 1.80
+let margin = @m.xctia.xota.xcascode_p2.msky130_fd_pr__pfet_01v8[vds] - @m.xctia.xota.xcascode_p2.msky130_fd_pr__pfet_01v8[vdsat]
+echo level cascode_p2_margin $&margin 0.05 1.80
 destroy $curplot
 
 * parasitic capacitance of the two summing nodes
@@ -158,12 +172,13 @@ alter v.xvref.vsrc ac = 0
 
 * held gain: one window lit, then dark
 * the operating point takes the dc levels, so they are set to the waveforms' start.
-* At 1 TH the dc paths stall the timestep at the ctia release; 1 GH passes a few fA
+* At 1 TH the dc paths stall the timestep at the ctia release; 10 MH passes
+* under 1 pA by the end of the window, 0.03 % of the lit charge
 alter vrst_i dc = $&vdd
 alter vrst_s dc = $&vdd
-alter lhold = 1e9
-alter lhold_gain = 1e9
-alter lhold_drv = 1e9
+alter lhold = 1e7
+alter lhold_gain = 1e7
+alter lhold_drv = 1e7
 tran 5n 24u 0 20n
 meas tran clamp_time when v(rst_s)=0.9 fall=1 > /dev/null
 meas tran sample_time when v(smp)=0.9 fall=1 > /dev/null

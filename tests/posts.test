@@ -253,7 +253,7 @@ proc noise_spectra {folder name pair driver {garble {}}} {
     close $handle
 }
 
-proc noise_case {name {levels "level ctia_out 0.45 0.40 1.40"} {window 22.5e-6}} {
+proc noise_case {name {levels "level ctia_out 0.45 0.40 1.40"} {window 22.5e-6} {sink 0.072}} {
     set folder [file join $::scratch $name]
     file delete -force $folder
     file mkdir $folder
@@ -263,6 +263,10 @@ proc noise_case {name {levels "level ctia_out 0.45 0.40 1.40"} {window 22.5e-6}}
     }
     set handle [open [file join $folder run.log] w]
     puts $handle $levels
+    puts $handle "level sink_1_margin 0.081 0.05 1.80"
+    puts $handle "level sink_2_margin $sink 0.05 1.80"
+    puts $handle "level cascode_n2_margin 0.064 0.05 1.80"
+    puts $handle "level cascode_p2_margin 0.757 0.05 1.80"
     puts $handle "ctia_cf 2.5e-13"
     puts $handle "parasitic 0.08 0.12"
     puts $handle "reset_total 1e-4"
@@ -289,8 +293,9 @@ test noise-1 {known spectra, held gain and input node} {
         [expr {abs([figure $output ctia_pair_e] / (sqrt($pair) / $gain) - 1.0) < 0.01}] \
         [expr {abs([figure $output driver_e] / (sqrt($driver) / $gain) - 1.0) < 0.01}] \
         [figure $output ctia_sinks_e] \
-        [expr {abs([figure $output reset_noise_e] / (1e-4 * 7.0 * 2.5e-13 / $electron) - 1.0) < 0.01}]
-} {1 1 1 1 0.0 1}
+        [expr {abs([figure $output reset_noise_e] / (1e-4 * 7.0 * 2.5e-13 / $electron) - 1.0) < 0.01}] \
+        [figure $output sink_margin_mv] [figure $output cascode_margin_mv]
+} {1 1 1 1 0.0 1 72.0 64.0}
 
 test noise-2 {the two states swapped give another figure} {
     set folder [noise_case swapped]
@@ -329,6 +334,10 @@ test noise-7 {a missing held line fails} -body {
     close $handle
     run_post noise.tcl $folder
 } -match glob -result {fails *no held line*}
+
+test noise-8 {a sink near triode fails} -body {
+    run_post noise.tcl [noise_case triode "level ctia_out 0.45 0.40 1.40" 22.5e-6 0.031]
+} -match glob -result {fails *sink_2_margin*outside*}
 
 removeDirectory posts_scratch
 set failed $::tcltest::numTests(Failed)

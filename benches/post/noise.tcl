@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] .. lib measure.tcl]
 
 set folder $env(SIGNOFF_DIR)
 set log [file join $folder run.log]
-measure::check_levels $log
+set levels [measure::check_levels $log]
 
 set electron 1.602176634e-19
 set band 100e3
@@ -76,6 +76,18 @@ set reset [expr {[measure::echoed $log reset_total] * $node / $electron}]
 puts [format "held gain %.4f uV/e over %.3f us, input node %.3f pF, summing nodes %.3f and %.3f Cf" \
     [expr {$gain * 1e6}] [expr {$window * 1e6}] [expr {$node * 1e12}] $sum_cp $drv_cp]
 puts [format "read_noise_e = %.1f" $read]
+foreach group {sink cascode} {
+    set margins {}
+    foreach {name value} $levels {
+        if {[string match ${group}_*_margin $name]} {
+            lappend margins $value
+        }
+    }
+    if {[llength $margins] == 0} {
+        error "no $group margin levels in $log"
+    }
+    puts [format "%s_margin_mv = %.1f" $group [expr {1e3 * [measure::least $margins]}]]
+}
 puts [format "reset_noise_e = %.1f" $reset]
 puts [format "read_noise_bare_e = %.1f" $bare]
 dict for {block variance} $blocks {
