@@ -106,7 +106,8 @@ destroy $curplot
 
 * parasitic capacitance of the two summing nodes
 * in band, gain_out/VREFS = (1 + Cs/Cf + Cp/Cf) k and -gain_out/ctia_out = Cs/Cf k with
-* one loop factor k, so their ratio gives Cp/Cf with Cs/Cf = 4 from the unit count
+* one loop factor k, so their ratio gives Cp/Cf with Cs/Cf = 4 from the unit count;
+* the driver's Cp'/Cf' follows in the same way from VREF, with Cin/Cf' = 1
 alter iph ac = 1
 ac lin 1 10k 10k
 let stage = -real(v(gain_out) / v(ctia_out))

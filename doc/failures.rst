@@ -60,3 +60,15 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - control_parameters
      - driver_loop
      - driver_loop at tt
+   * - noise_single_state
+     - noise
+     - review of the first cut; noise at every corner
+   * - ctia_read_noise
+     - ctia_ota
+     - noise at every corner, scratch noise runs
+   * - ctia_cascode_margin
+     - ctia_ota
+     - review of the first cut; scratch operating point at ss_hot
+   * - ctia_filter_startup
+     - ctia_ota
+     - review of the first cut; scratch start-up transients
