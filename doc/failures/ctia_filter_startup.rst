@@ -39,4 +39,4 @@ A scratch start-up transient of the bias block and ctia_ota alone (VDD, VREF and
      - 0.20 mV
      - 0.001 mV
 
-The filter is now one channel (0.3 Mohm, about 4 us and a 40 kHz corner). It costs about 2 e- of read noise (rest of ctia_ota 90.2 to 100.9 e- at ff_hot_low). With it, ``signoff sim signoff/readout.toml frame --corner CORNER`` at commit b5c2b6e gave carry_pct of -0.0040 % at tt, -0.0044 % at ss_cold, -0.0024 % at ss_hot, -0.0036 % at ff_hot and -0.0043 % at ff_hot_low, and the held blank frame equals the dark frame to 0.1 mV at every corner. The frame bench does not yet print the dark ramps of the blank frames themselves.
+The filter is now one channel (0.3 Mohm, about 4 us and a 40 kHz corner). It costs about 3 e- of read noise (421.3 to 424.0 e- at ff_hot_low, the rest of ctia_ota 90.2 to 100.9 e-). With it, ``signoff sim signoff/readout.toml frame --corner CORNER`` at commit b5c2b6e gave carry_pct of -0.0040 % at tt, -0.0044 % at ss_cold, -0.0024 % at ss_hot, -0.0036 % at ff_hot and -0.0043 % at ff_hot_low, and the held blank frame equals the dark frame to 0.1 mV at every corner. The frame bench does not yet print the dark ramps of the blank frames themselves.
