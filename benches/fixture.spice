@@ -31,4 +31,17 @@ xbuf a1 VSS VSS VDD VDD Y sky130_fd_sc_hd__buf_2
 cs IN VSS 5p
 .ends
 
+* sampling adc
+* the capacitor is connected to IN while SAMPLE is high and is precharged to FAR
+* between samples, so IN takes the charge of a conversion that ended at the far
+* end of the range
+.subckt adc_sampler IN SAMPLE FAR VDD VSS
+xinv SAMPLE VSS VSS VDD VDD sample_n sky130_fd_sc_hd__inv_2
+xsample_n IN SAMPLE cap VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsample_p IN sample_n cap VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcharge_n FAR sample_n cap VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcharge_p FAR SAMPLE cap VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cs cap VSS 5p
+.ends
+
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -1,4 +1,4 @@
-gains: capacitor code slopes and stage gains against kit units
+gains: capacitor code slopes and held stage gains against kit units
 .include benches/fixture.spice
 .include cells/channel.spice
 
@@ -7,21 +7,23 @@ xvref VREF 0 reference level=0.45
 xvrefs VREFS 0 reference level=1.25
 ibias IBIAS 0 5u
 
-.param photo=25n sel0=0 sel1=0 sel2=0 sel3=0 selb=0 selc=0
-iph PHOTO 0 pwl(0 0 0.9u 0 0.91u {photo})
+* photocurrent steps on at light, so a code run sees its dark ramp first
+.param photo=20n light=3u sel0=0 sel1=0 sel2=0 sel3=0 selb=0 selc=0
+iph PHOTO 0 pwl(0 0 {light} 0 {light+10n} {photo})
 xpad PHOTO IN VDD 0 det_pad
 xchan VDD 0 IN VREF VREFS IBIAS OUT rst_i rst_s smp cs0 cs1 cs2 cs3 gb gc channel
 xadc OUT 0 adc
 
 * lone kit unit under the same current
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-iunit 0 unit dc 0 pwl(0 0 0.9u 0 0.91u 25n)
+iunit 0 unit pwl(0 0 {light} 0 {light+10n} 20n)
 runit unit 0 1T
 
-* both resets open 1 us and 1.5 us into each run
-vrsti rsti_a 0 pulse({vdd} 0 1u 1n 1n 10u 20u)
-vrsts rsts_a 0 pulse({vdd} 0 1.5u 1n 1n 10u 20u)
-vsmp smp_a 0 {vdd}
+* frame pins as the sequencer drives them: ctia release, clamp 0.5 us later,
+* smp opening 20 us after the clamp
+vrsti rsti_a 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
+vrsts rsts_a 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+vsmp smp_a 0 pwl(0 {vdd} 21u {vdd} 21.001u 0)
 vcs0 cs0_a 0 {sel0 * vdd}
 vcs1 cs1_a 0 {sel1 * vdd}
 vcs2 cs2_a 0 {sel2 * vdd}
@@ -39,57 +41,70 @@ xp8 gb_a gb VDD 0 logic_pin
 xp9 gc_a gc VDD 0 logic_pin
 
 .control
-save v(xchan.ctia_out) v(xchan.gain_out) v(unit)
-echo "unit_current 25e-9" > gains.txt
+save v(xchan.ctia_out) v(xchan.gain_out) v(unit) v(rst_s) v(smp)
+echo "unit_current 20e-9" > gains.txt
+echo "code_times 1.5e-6 3e-6 3.8e-6 5.3e-6" >> gains.txt
 
-* every capacitor code at 1x, 0.4 V of ctia ramp in 4 us
+* every capacitor code at 1x: the dark ramp is read once the release step
+* has settled, then light at 3 us ramps the ctia over 0.5 to 0.65 V, read
+* from 0.8 us after the step, when the ctia's own lag has built up
 let code = 0
 while code < 16
   let bit0 = code - 2 * floor(code / 2)
   let bit1 = floor(code / 2) - 2 * floor(code / 4)
   let bit2 = floor(code / 4) - 2 * floor(code / 8)
   let bit3 = floor(code / 8)
-  let current = 25e-9 * (code + 1)
+  let current = 20e-9 * (code + 1)
   alterparam sel0 = $&bit0
   alterparam sel1 = $&bit1
   alterparam sel2 = $&bit2
   alterparam sel3 = $&bit3
   alterparam photo = $&current
+  alterparam light = 3e-6
   reset
-  tran 5n 5u 0 10n
-  meas tran a find v(xchan.ctia_out) at=2u > /dev/null
-  meas tran b find v(xchan.ctia_out) at=4.5u > /dev/null
-  meas tran ua find v(unit) at=2u > /dev/null
-  meas tran ub find v(unit) at=4.5u > /dev/null
-  echo code $&code $&current $&a $&b $&ua $&ub >> gains.txt
+  tran 5n 5.3u 0 10n
+  meas tran da find v(xchan.ctia_out) at=1.5u > /dev/null
+  meas tran db find v(xchan.ctia_out) at=3u > /dev/null
+  meas tran la find v(xchan.ctia_out) at=3.8u > /dev/null
+  meas tran lb find v(xchan.ctia_out) at=5.3u > /dev/null
+  meas tran ua find v(unit) at=3.8u > /dev/null
+  meas tran ub find v(unit) at=5.3u > /dev/null
+  echo code $&code $&current $&da $&db $&la $&lb $&ua $&ub >> gains.txt
   setplot const
   destroy all
   let code = code + 1
 end
 
-* every stage gain at code 0, 0.5 V of gain stage ramp in 2 us, a microsecond after release
+* every stage gain at code 0: a dark frame, then a frame at full scale, with
+* the photocurrent on from before the ctia release
 alterparam sel0 = 0
 alterparam sel1 = 0
 alterparam sel2 = 0
 alterparam sel3 = 0
+alterparam light = 0.2e-6
 let stage = 0
 while stage < 3
   let gain = 2 ^ stage
-  let current = 60e-9 / gain
   let bitb = stage >= 1
   let bitc = stage >= 2
   alterparam selb = $&bitb
   alterparam selc = $&bitc
-  alterparam photo = $&current
-  reset
-  tran 5n 5u 0 10n
-  meas tran ca find v(xchan.ctia_out) at=2.5u > /dev/null
-  meas tran cb find v(xchan.ctia_out) at=4.5u > /dev/null
-  meas tran ga find v(xchan.gain_out) at=2.5u > /dev/null
-  meas tran gb find v(xchan.gain_out) at=4.5u > /dev/null
-  echo stage $&gain $&ca $&cb $&ga $&gb >> gains.txt
-  setplot const
-  destroy all
+  let frame = 0
+  while frame < 2
+    let current = frame * 10e-9 / gain
+    alterparam photo = $&current
+    reset
+    tran 5n 22.5u 0 20n
+    meas tran t_clamp when v(rst_s)=0.9 fall=1 > /dev/null
+    meas tran t_sample when v(smp)=0.9 fall=1 > /dev/null
+    meas tran clamp find v(xchan.ctia_out) when v(rst_s)=0.9 fall=1 > /dev/null
+    meas tran sample find v(xchan.ctia_out) when v(smp)=0.9 fall=1 > /dev/null
+    meas tran held find v(xchan.gain_out) at=22.4u > /dev/null
+    echo stage $&gain $&frame $&t_clamp $&t_sample $&clamp $&sample $&held >> gains.txt
+    setplot const
+    destroy all
+    let frame = frame + 1
+  end
   let stage = stage + 1
 end
 .endc

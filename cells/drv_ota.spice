@@ -5,9 +5,9 @@ xmb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xmbn pb IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the diode
 xmbp pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos diode for the sources
 
-* tail 40 uA and output source 100 uA, fingers equal to the diode
+* tail 40 uA and output source 150 uA, fingers equal to the diode
 xmt tail pb VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 8 units, 40 uA
-xmo OUT pb VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6 $ 20 units, 100 uA slews 5 pF
+xmo OUT pb VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=30 ad=34.8 as=34.8 pd=257.4 ps=257.4 $ 30 units, 150 uA slews 5 pF
 
 * input pair
 * lvt for tail headroom at 0.45 V. The bodies sit at VDD, so the body effect lifts the
@@ -15,12 +15,13 @@ xmo OUT pb VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=23.2 as=23.2 pd=171
 xm1 d1 INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96 $ lvt, wide for gm and matching
 xm2 d2 INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96 $ as xm1
 
-* mirror load, a fifth of the second stage so both drains sit at one vgs
+* mirror load at the second stage's current density, so both drains sit at one vgs
 xm3 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ long for first-stage gain
 xm4 d2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ as xm3
 
-* second stage, 1.3 mS for the output pole past twice the unity crossing
-xm6 OUT d2 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1.5 nf=10 ad=17.4 as=17.4 pd=125.8 ps=125.8 $ 1.3 mS output stage
+* second stage at the mirror's current density
+* 150 uA puts the output pole with 5 pF and cin far enough above the reset crossing
+xm6 OUT d2 VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1.5 nf=15 ad=26.1 as=26.1 pd=188.7 ps=188.7 $ mirror current density, 150 uA
 
 * miller compensation
 * about 4 kohm puts the zero in the left half plane, above the crossing

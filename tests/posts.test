@@ -119,26 +119,35 @@ test loop-3 {no loop files fail} -body {
     run_post loop.tcl $folder
 } -match glob -result {fails *no loop gain files*}
 
-# driver output: 0.45 V, up 0.8 V at 1.5 us, back at 3.5 us, first order
-proc settle_case {name rise fall {step 0.8}} {
+# driver output: 0.45 V, up 0.8 V at 1.5 us, back at 3.5 us, first order;
+# the adc kicks it up 0.6 V at 6 us, the input steps it up at 7.1 us, and the
+# adc kicks it down 0.7 V at 8 us
+proc settle_case {name rise fall {step 0.8} {kick_up 10e-9} {kick_down 10e-9} {kick 1.0}} {
     set folder [file join $::scratch $name]
     file delete -force $folder
     file mkdir $folder
     set handle [open [file join $folder settle.dat] w]
-    for {set k 0} {$k <= 5500} {incr k} {
+    for {set k 0} {$k <= 9000} {incr k} {
         set time [expr {$k * 1e-9}]
         if {$time < 1.5e-6} {
             set value 0.45
         } elseif {$time < 3.5e-6} {
             set value [expr {0.45 + $step * (1.0 - exp(-($time - 1.5e-6) / $rise))}]
-        } else {
+        } elseif {$time < 6e-6} {
             set value [expr {0.45 + $step * exp(-($time - 3.5e-6) / $fall)}]
+        } elseif {$time < 7.1e-6} {
+            set value [expr {0.45 + $step * exp(-2.5e-6 / $fall) + $kick * 0.6 * exp(-($time - 6e-6) / $kick_up)}]
+        } elseif {$time < 8e-6} {
+            set value [expr {1.25 - 0.8 * exp(-($time - 7.1e-6) / 20e-9)}]
+        } else {
+            set value [expr {1.25 - $kick * 0.7 * exp(-($time - 8e-6) / $kick_down)}]
         }
         puts $handle "$time $value"
     }
     close $handle
     set handle [open [file join $folder run.log] w]
     puts $handle "edges 1.5e-6 3.5e-6 5.5e-6"
+    puts $handle "kicks 6e-6 7e-6 8e-6 9e-6"
     close $handle
     return $folder
 }
@@ -156,7 +165,9 @@ test settle-2 {a half-size step fails} -body {
 
 test settle-3 {a log with no edges fails} -body {
     set folder [settle_case noedges 20e-9 20e-9]
-    close [open [file join $folder run.log] w]
+    set handle [open [file join $folder run.log] w]
+    puts $handle "kicks 6e-6 7e-6 8e-6 9e-6"
+    close $handle
     run_post settle.tcl $folder
 } -match glob -result {fails *no edges*}
 
@@ -164,27 +175,34 @@ test settle-4 {an output still moving fails} -body {
     run_post settle.tcl [settle_case slow 400e-9 400e-9]
 } -match glob -result {fails *still moves*}
 
-# codes with a known slope error: code 5 reads 0.5 % high, code 9 0.8 % low
-proc gains_case {name {codes 16} {stage_gain 3.98}} {
+# codes with a known slope error: code 5 reads 0.5 % high, code 9 0.8 % low,
+# over a dark ramp of 1 mV/us at code 0 and 0.1 mV/us above it; held gains of
+# 1, 0.25 % low and stage_gain over a dark change of 1 mV
+proc gains_case {name {codes 16} {stage_gain 3.98} {high 1.005} {low 0.992}} {
     set folder [file join $::scratch $name]
     file delete -force $folder
     file mkdir $folder
     set handle [open [file join $folder gains.txt] w]
-    puts $handle "unit_current 25e-9"
+    puts $handle "unit_current 20e-9"
+    puts $handle "code_times 1.5e-6 3e-6 3.8e-6 5.3e-6"
     for {set code 0} {$code < $codes} {incr code} {
-        set current [expr {25e-9 * ($code + 1)}]
-        set ramp [expr {$current * 2.5e-6 / (($code + 1) * 0.26e-12)}]
-        set scale [expr {$code == 5 ? 1.005 : ($code == 9 ? 0.992 : 1.0)}]
-        puts $handle "code $code $current 0.5 [expr {0.5 + $ramp * $scale}] 0.1 [expr {0.1 + 25e-9 * 2.5e-6 / 0.26e-12}]"
+        set current [expr {20e-9 * ($code + 1)}]
+        set dark [expr {$code == 0 ? 1e3 : 1e2}]
+        set ramp [expr {$current * 1.5e-6 / (($code + 1) * 0.26e-12)}]
+        set scale [expr {$code == 5 ? $high : ($code == 9 ? $low : 1.0)}]
+        set lit_a [expr {0.5 + $dark * 3.8e-6}]
+        puts $handle "code $code $current 0.46 [expr {0.46 + $dark * 1.5e-6}] $lit_a [expr {$lit_a + $ramp * $scale + $dark * 1.5e-6}] 0.1 [expr {0.1 + 20e-9 * 1.5e-6 / 0.26e-12}]"
     }
-    puts $handle "stage 1 0.5 0.7 1.2 1.0"
-    puts $handle "stage 2 0.5 0.7 1.2 0.8"
-    puts $handle "stage 4 0.5 0.6 1.2 [expr {1.2 - 0.1 * $stage_gain}]"
+    foreach gain {1 2 4} held [list 0.44 [expr {1.24 - 0.4 * 2 * 0.9975}] [expr {1.24 - 0.2 * $stage_gain}]] {
+        puts $handle "stage $gain 0 1.0008e-06 2.10008e-05 0.46 0.461 1.24"
+        set change [expr {0.8 / $gain}]
+        puts $handle "stage $gain 1 1.0008e-06 2.10008e-05 0.47 [expr {0.471 + $change}] $held"
+    }
     close $handle
     return $folder
 }
 
-test gains-1 {largest code and stage errors} {
+test gains-1 {largest code and stage errors, dark subtracted} {
     set output [run_post gains.tcl [gains_case known]]
     list [figure $output slope_err_pct] [figure $output stage_err_pct]
 } {0.8000 0.5000}
@@ -200,7 +218,7 @@ test gains-3 {a missing code fails} -body {
 test gains-4 {a garbled line fails} -body {
     set folder [gains_case garbled]
     set handle [open [file join $folder gains.txt] a]
-    puts $handle "stage 4 0.5 x 1.2 0.8"
+    puts $handle "stage 4 1 1e-6 21e-6 0.5 x 1.2"
     close $handle
     run_post gains.tcl $folder
 } -match glob -result {fails *garbled*}
@@ -284,6 +302,49 @@ test noise-3 {a missing spectrum fails} -body {
     file delete [file join $folder noise_bare.dat]
     run_post noise.tcl $folder
 } -match glob -result {fails *no table*}
+
+test settle-5 {the slower adc kick in either order} {
+    set one [figure [run_post settle.tcl [settle_case kick_up 20e-9 20e-9 0.8 40e-9 30e-9]] settle_ns]
+    set two [figure [run_post settle.tcl [settle_case kick_down 20e-9 20e-9 0.8 30e-9 40e-9]] settle_ns]
+    list [expr {abs($one - 40.0 * log(600.0)) < 1.0}] [expr {abs($two - 40.0 * log(700.0)) < 1.0}]
+} {1 1}
+
+test settle-6 {a kick that barely moves the output fails} -body {
+    run_post settle.tcl [settle_case nokick 20e-9 20e-9 0.8 10e-9 10e-9 0.2]
+} -match glob -result {fails *kick moves the output only*}
+
+test settle-7 {a log with no kicks fails} -body {
+    set folder [settle_case nokicks 20e-9 20e-9]
+    set handle [open [file join $folder run.log] w]
+    puts $handle "edges 1.5e-6 3.5e-6 5.5e-6"
+    close $handle
+    run_post settle.tcl $folder
+} -match glob -result {fails *no kicks*}
+
+test gains-5 {the largest code error in the other order} {
+    figure [run_post gains.tcl [gains_case swapped 16 3.98 0.992 1.005]] slope_err_pct
+} 0.8000
+
+test gains-6 {a missing dark frame fails} -body {
+    set folder [gains_case nodark]
+    set path [file join $folder gains.txt]
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    regsub -line {^stage 2 0 .*$} $text {} text
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    run_post gains.tcl $folder
+} -match glob -result {fails *no dark frame at gain 2*}
+
+test gains-7 {a window other than 20 us fails} -body {
+    set folder [gains_case window]
+    set handle [open [file join $folder gains.txt] a]
+    puts $handle "stage 4 1 1.0008e-06 2.00008e-05 0.47 0.671 0.444"
+    close $handle
+    run_post gains.tcl $folder
+} -match glob -result {fails *not the 20 us window*}
 
 removeDirectory posts_scratch
 set failed $::tcltest::numTests(Failed)

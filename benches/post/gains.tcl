@@ -8,11 +8,11 @@ set handle [open $path r]
 set lines [split [read $handle] \n]
 close $handle
 
-# slope over the same 2.5 us on the lone unit and on the ctia
-set interval 2.5e-6
+set window 20e-6
 set unit_current {}
+set code_times {}
 set slopes {}
-set stages {}
+array set frames {}
 foreach line $lines {
     set fields [regexp -all -inline {\S+} $line]
     if {[llength $fields] == 0} continue
@@ -23,38 +23,67 @@ foreach line $lines {
     }
     switch -- [lindex $fields 0] {
         unit_current {
+            if {[llength $fields] != 2} { error "garbled line in $path: $line" }
             set unit_current [lindex $fields 1]
         }
+        code_times {
+            if {[llength $fields] != 5} { error "garbled line in $path: $line" }
+            set code_times [lrange $fields 1 end]
+        }
         code {
-            if {[llength $fields] != 7} { error "garbled line in $path: $line" }
-            lassign [lrange $fields 1 end] code current start end unit_start unit_end
-            set unit [expr {$unit_current * $interval / ($unit_end - $unit_start)}]
-            set ideal [expr {$current * $interval / (($code + 1) * $unit)}]
-            set error [expr {100.0 * (($end - $start) / $ideal - 1.0)}]
-            puts [format "code %2d  ramp %.4f V  error %+.3f %%" $code [expr {$end - $start}] $error]
+            if {[llength $fields] != 9} { error "garbled line in $path: $line" }
+            if {$unit_current eq "" || $code_times eq ""} {
+                error "$path gives a code before unit_current and code_times"
+            }
+            lassign [lrange $fields 1 end] code current dark_a dark_b lit_a lit_b unit_a unit_b
+            lassign $code_times dark_from dark_to lit_from lit_to
+            set unit [expr {$unit_current * ($lit_to - $lit_from) / ($unit_b - $unit_a)}]
+            set dark [expr {($dark_b - $dark_a) / ($dark_to - $dark_from)}]
+            set slope [expr {($lit_b - $lit_a) / ($lit_to - $lit_from) - $dark}]
+            set ideal [expr {$current / (($code + 1) * $unit)}]
+            set error [expr {100.0 * ($slope / $ideal - 1.0)}]
+            puts [format "code %2d  slope %.4f V/us  dark %+.4f mV/us  error %+.3f %%" $code [expr {$slope * 1e-6}] [expr {$dark * 1e-3}] $error]
             lappend slopes [expr {abs($error)}]
         }
         stage {
-            if {[llength $fields] != 6} { error "garbled line in $path: $line" }
-            lassign [lrange $fields 1 end] gain ctia_start ctia_end stage_start stage_end
-            set measured [expr {-($stage_end - $stage_start) / ($ctia_end - $ctia_start)}]
-            set error [expr {100.0 * ($measured / $gain - 1.0)}]
-            puts [format "gain %g  measured %.4f  error %+.3f %%" $gain $measured $error]
-            lappend stages [expr {abs($error)}]
+            if {[llength $fields] != 8} { error "garbled line in $path: $line" }
+            lassign [lrange $fields 1 end] gain frame clamp_time sample_time clamp sample held
+            if {$frame ni {0 1}} { error "frame $frame in $path is neither dark (0) nor lit (1)" }
+            if {abs($sample_time - $clamp_time - $window) > 10e-9} {
+                error [format "window of %.4g s at gain %g is not the 20 us window" [expr {$sample_time - $clamp_time}] $gain]
+            }
+            set frames($gain,$frame) [list [expr {$sample - $clamp}] $held]
         }
         default {
             error "unknown line in $path: $line"
         }
     }
 }
-if {$unit_current eq ""} {
-    error "$path has no unit_current line"
-}
 if {[llength $slopes] != 16} {
     error "$path holds [llength $slopes] capacitor codes, expected 16"
 }
-if {[llength $stages] != 3} {
-    error "$path holds [llength $stages] stage gains, expected 3"
+
+# held change against the ctia change from clamp to sample, both less the dark frame
+set stages {}
+foreach gain {1 2 4} {
+    foreach frame {0 1} {
+        if {![info exists frames($gain,$frame)]} {
+            error "$path has no [lindex {dark lit} $frame] frame at gain $gain"
+        }
+    }
+    lassign $frames($gain,0) dark_change dark_held
+    lassign $frames($gain,1) lit_change lit_held
+    set change [expr {$lit_change - $dark_change}]
+    if {$change <= 0} {
+        error "ctia change at gain $gain is not positive"
+    }
+    set measured [expr {-($lit_held - $dark_held) / $change}]
+    set error [expr {100.0 * ($measured / $gain - 1.0)}]
+    puts [format "gain %g  ctia %.4f V  held %.4f V  measured %.4f  error %+.3f %%" $gain $change [expr {$lit_held - $dark_held}] $measured $error]
+    lappend stages [expr {abs($error)}]
+}
+if {[array size frames] != 6} {
+    error "$path holds [array size frames] stage frames, expected 6"
 }
 puts [format "slope_err_pct = %.4f" [measure::largest $slopes]]
 puts [format "stage_err_pct = %.4f" [measure::largest $stages]]

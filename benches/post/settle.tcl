@@ -20,6 +20,17 @@ foreach time [list $first $second $end] {
     }
 }
 
+if {![regexp -line {^kicks\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $log -> kick_up kick_up_end kick_down kick_down_end]} {
+    puts stderr "no kicks line in run.log"
+    exit 1
+}
+foreach time [list $kick_up $kick_up_end $kick_down $kick_down_end] {
+    if {![string is double -strict $time]} {
+        puts stderr "garbled kicks line in run.log"
+        exit 1
+    }
+}
+
 set rows [measure::read_table [file join $folder settle.dat] 2]
 
 proc slice {rows start stop} {
@@ -72,6 +83,33 @@ foreach name {rise fall} edge [list $first $second] stop [list $second $end] fro
     }
     set time [measure::settle_time [slice $rows $edge $stop] $edge $final $tolerance]
     puts [format "edge %s %.4f V to %.4f V in %.1f ns" $name $from $final [expr {$time * 1e9}]]
+    lappend results $time
+}
+# adc kicks: the capacitor comes in from the far end of the range, and the
+# output must return to the level it held before
+set kick_least 0.3
+foreach name {up down} kick [list $kick_up $kick_down] stop [list $kick_up_end $kick_down_end] sign {1 -1} {
+    lassign [level $rows $kick] before
+    lassign [level $rows $stop] mean spread
+    if {$spread > $tolerance / 5} {
+        puts stderr [format "output still moves %.3g mV in the 100 ns before %.3g s" [expr {$spread * 1e3}] $stop]
+        exit 1
+    }
+    if {abs($mean - $before) > $tolerance} {
+        puts stderr [format "output after the %s kick is %.4f V, not the %.4f V it held" $name $mean $before]
+        exit 1
+    }
+    set part [slice $rows $kick $stop]
+    set peak 0.0
+    foreach row $part {
+        set peak [expr {max($peak, $sign * ([lindex $row 1] - $mean))}]
+    }
+    if {$peak < $kick_least} {
+        puts stderr [format "the %s kick moves the output only %.4f V" $name $peak]
+        exit 1
+    }
+    set time [measure::settle_time $part $kick $mean $tolerance]
+    puts [format "kick %s at %.4f V, peak %.4f V, in %.1f ns" $name $mean $peak [expr {$time * 1e9}]]
     lappend results $time
 }
 puts [format "settle_ns = %.2f" [expr {[measure::largest $results] * 1e9}]]
