@@ -8,11 +8,15 @@ xvref VREF 0 reference level=0.45 rise=1 ramp=10u
 xvrefs VREFS 0 reference level=1.25 rise=1 ramp=10u
 ibias IBIAS 0 pwl(0 0 10u 5u)
 
-* detector: blank frames dark, then full scale at code 0 and 1x, dark,
-* dark at code 3 and 4x, and lit there; steps fall inside the ctia reset
-.param full=10n lit=6.25n step1=86.65u step2=109.15u step3=154.15u
-.csparam full={full} lit={lit} step1={step1} step2={step2} step3={step3}
-iph PHOTO 0 pwl(0 0 {step1} 0 {step1+10n} {full} {step2} {full} {step2+10n} 0 {step3} 0 {step3+10n} {lit})
+* detector: blank frames dark, a dark frame, full scale at code 0 and 1x, dark
+* there, then dark and lit pairs at code 0 and 4x and at code 3 and 4x; steps
+* fall inside the ctia reset
+.param full=10n lit4=2.5n lit3=6.25n
+.param step1=109.15u step2=131.65u step3=176.65u step4=199.15u step5=221.65u
+.csparam full={full} lit4={lit4} lit3={lit3}
+.csparam step1={step1} step2={step2} step3={step3} step4={step4} step5={step5}
+iph PHOTO 0 pwl(0 0 {step1} 0 {step1+10n} {full} {step2} {full} {step2+10n} 0
++ {step3} 0 {step3+10n} {lit4} {step4} {lit4} {step4+10n} 0 {step5} 0 {step5+10n} {lit3})
 xpad PHOTO IN VDD 0 det_pad
 
 * lone kit unit, charged by the full-scale current
@@ -21,17 +25,23 @@ iunit 0 unit pwl(0 0 1u 0 1.01u {full} 21u {full} 21.01u 0)
 runit unit 0 1T
 
 xchan VDD 0 IN VREF VREFS IBIAS OUT rst_i rst_s smp cs0 cs1 cs2 cs3 gb gc channel
-xadc OUT 0 adc
+
+* adc sampling while valid is high, its capacitor precharged between samples to
+* the end of the range away from the next held output
+vfar far 0 pwl(0 1.25 130.15u 1.25 130.16u 0.45 152.65u 0.45 152.66u 1.25
++ 197.65u 1.25 197.66u 0.45 220.15u 0.45 220.16u 1.25 242.65u 1.25 242.66u 0.45)
+xp10 valid valid_pin VDD 0 logic_pin
+xadc OUT valid_pin far VDD 0 adc_sampler
 
 * sequencer inputs, 10 MHz clock
 vclk clk_a 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 vrstn rstn_a 0 pwl(0 0 20.02u 0 20.021u {vdd})
-vcsel0 csel0_a 0 pwl(0 0 120u 0 120.001u {vdd})
-vcsel1 csel1_a 0 pwl(0 0 120u 0 120.001u {vdd})
+vcsel0 csel0_a 0 pwl(0 0 187u 0 187.001u {vdd})
+vcsel1 csel1_a 0 pwl(0 0 187u 0 187.001u {vdd})
 vcsel2 csel2_a 0 0
 vcsel3 csel3_a 0 0
 vgsel0 gsel0_a 0 0
-vgsel1 gsel1_a 0 pwl(0 0 120u 0 120.001u {vdd})
+vgsel1 gsel1_a 0 pwl(0 0 142u 0 142.001u {vdd})
 
 ain [clk_a rstn_a csel3_a csel2_a csel1_a csel0_a gsel1_a gsel0_a]
 + [clk rst_n csel3 csel2 csel1 csel0 gsel1 gsel0] pins_in
@@ -57,21 +67,23 @@ xp9 gc_a gc VDD 0 logic_pin
 
 .control
 save v(OUT) v(IN) v(unit) v(smp) v(rst_s) v(rst_i) v(valid) v(cs0) v(gc) v(xchan.ctia_out) v(xchan.gain_out) i(vdd) v(PHOTO)
-tran 5n 178u 0 20n
+tran 5n 245.6u 0 20n
 
 * frame times from the sequencer's own edges
 meas tran t_blank when v(smp)=0.9 fall=3 > /dev/null
-meas tran t_full when v(smp)=0.9 fall=4 > /dev/null
-meas tran t_dark when v(smp)=0.9 fall=5 > /dev/null
-meas tran t_dark3 when v(smp)=0.9 fall=6 > /dev/null
-meas tran t_lit when v(smp)=0.9 fall=7 > /dev/null
-meas tran w_full when v(rst_s)=0.9 fall=4 > /dev/null
-meas tran w_dark when v(rst_s)=0.9 fall=5 > /dev/null
-meas tran w_lit when v(rst_s)=0.9 fall=7 > /dev/null
-meas tran v_full_fall when v(valid)=0.9 fall=1 > /dev/null
-meas tran v_dark_fall when v(valid)=0.9 fall=2 > /dev/null
-meas tran v_dark3_fall when v(valid)=0.9 fall=3 > /dev/null
-meas tran v_lit_fall when v(valid)=0.9 fall=4 > /dev/null
+meas tran t_dark_a when v(smp)=0.9 fall=4 > /dev/null
+meas tran t_full when v(smp)=0.9 fall=5 > /dev/null
+meas tran t_dark_b when v(smp)=0.9 fall=6 > /dev/null
+meas tran t_dark4 when v(smp)=0.9 fall=7 > /dev/null
+meas tran t_lit4 when v(smp)=0.9 fall=8 > /dev/null
+meas tran t_dark3 when v(smp)=0.9 fall=9 > /dev/null
+meas tran t_lit3 when v(smp)=0.9 fall=10 > /dev/null
+meas tran w_full when v(rst_s)=0.9 fall=5 > /dev/null
+meas tran w_lit4 when v(rst_s)=0.9 fall=8 > /dev/null
+meas tran w_lit3 when v(rst_s)=0.9 fall=10 > /dev/null
+meas tran v_full_fall when v(valid)=0.9 fall=2 > /dev/null
+meas tran v_lit4_fall when v(valid)=0.9 fall=5 > /dev/null
+meas tran v_lit3_fall when v(valid)=0.9 fall=7 > /dev/null
 meas tran v_first_rise when v(valid)=0.9 rise=1 > /dev/null
 meas tran smp_first when v(smp)=0.9 fall=1 > /dev/null
 meas tran rsts_first when v(rst_s)=0.9 fall=1 > /dev/null
@@ -82,25 +94,29 @@ meas tran rsts_rise when v(rst_s)=0.9 rise=1 from=30u > /dev/null
 * held outputs at the adc's hold
 let t_blank_hold = t_blank + 1.4e-6
 meas tran held_blank find v(OUT) at=$&t_blank_hold > /dev/null
-meas tran held_full find v(OUT) when v(valid)=0.9 fall=1 > /dev/null
-meas tran held_dark find v(OUT) when v(valid)=0.9 fall=2 > /dev/null
-meas tran held_dark3 find v(OUT) when v(valid)=0.9 fall=3 > /dev/null
-meas tran held_lit find v(OUT) when v(valid)=0.9 fall=4 > /dev/null
+meas tran held_dark_a find v(OUT) when v(valid)=0.9 fall=1 > /dev/null
+meas tran held_full find v(OUT) when v(valid)=0.9 fall=2 > /dev/null
+meas tran held_dark_b find v(OUT) when v(valid)=0.9 fall=3 > /dev/null
+meas tran held_dark4 find v(OUT) when v(valid)=0.9 fall=4 > /dev/null
+meas tran held_lit4 find v(OUT) when v(valid)=0.9 fall=5 > /dev/null
+meas tran held_dark3 find v(OUT) when v(valid)=0.9 fall=6 > /dev/null
+meas tran held_lit3 find v(OUT) when v(valid)=0.9 fall=7 > /dev/null
 
 * lone unit slope over 16 us
 meas tran unit_a find v(unit) at=3u > /dev/null
 meas tran unit_b find v(unit) at=19u > /dev/null
 
 * supply power over the full-scale frame
-meas tran supply avg i(vdd) from=t_full to=t_dark > /dev/null
+meas tran supply avg i(vdd) from=t_dark_a to=t_full > /dev/null
 
-echo frame_times $&t_blank $&t_full $&t_dark $&t_dark3 $&t_lit $&w_full $&w_dark $&w_lit > frame.txt
-echo valid_times $&v_full_fall $&v_dark_fall $&v_dark3_fall $&v_lit_fall $&v_first_rise >> frame.txt
+echo frame_times $&t_blank $&t_dark_a $&t_full $&t_dark_b $&t_dark4 $&t_lit4 $&t_dark3 $&t_lit3 > frame.txt
+echo windows $&w_full $&w_lit4 $&w_lit3 >> frame.txt
+echo valid_times $&v_full_fall $&v_lit4_fall $&v_lit3_fall $&v_first_rise >> frame.txt
 echo sequence $&smp_first $&rsti_rise $&rsts_rise $&rsti_first $&rsts_first >> frame.txt
-echo held $&held_blank $&held_full $&held_dark $&held_dark3 $&held_lit >> frame.txt
+echo held $&held_blank $&held_dark_a $&held_full $&held_dark_b $&held_dark4 $&held_lit4 $&held_dark3 $&held_lit3 >> frame.txt
 echo unit $&unit_a $&unit_b >> frame.txt
 echo supply $&supply >> frame.txt
-echo stimulus $&full $&lit $&step1 $&step2 $&step3 >> frame.txt
+echo stimulus $&full $&lit4 $&lit3 $&step1 $&step2 $&step3 $&step4 $&step5 >> frame.txt
 wrdata frame_wave.dat v(OUT) v(smp) v(rst_i) v(rst_s) v(valid) v(xchan.ctia_out) v(xchan.gain_out)
 .endc
 .end

@@ -42,11 +42,11 @@ proc variant {case name pattern replacement} {
 test frame-1 {known frame gives its errors} {
     set output [run_post frame.tcl [file join $cases frame_ok]]
     list [figure $output gain_err_pct] [figure $output track_err_pct] \
-        [figure $output power_mw] [figure $output carry_pct]
-} {-2.0000 11.1000 0.3600 0.9653}
+        [figure $output power_mw] [figure $output carry_pct] [figure $output drift_mv]
+} {2.5000 12.7500 0.3600 0.0750 -8.0000}
 
 test frame-2 {a window one cycle short fails} -body {
-    run_post frame.tcl [variant frame_ok short {^frame_times (\S+) (\S+)} {frame_times \1 0.00010855259}]
+    run_post frame.tcl [variant frame_ok short {^windows (\S+)} {windows 0.00011125259}]
 } -match glob -result {fails *window*}
 
 test frame-3 {valid during the blank frames fails} -body {
@@ -54,7 +54,7 @@ test frame-3 {valid during the blank frames fails} -body {
 } -match glob -result {fails *}
 
 test frame-4 {a photocurrent step outside the ctia reset fails} -body {
-    run_post frame.tcl [variant frame_ok step {^stimulus (\S+) (\S+) \S+} {stimulus \1 \2 8.62e-05}]
+    run_post frame.tcl [variant frame_ok step {^stimulus (\S+) (\S+) (\S+) \S+} {stimulus \1 \2 \3 8.62e-05}]
 } -match glob -result {fails *outside the ctia reset*}
 
 test frame-5 {a garbled value fails} -body {
@@ -345,6 +345,16 @@ test gains-7 {a window other than 20 us fails} -body {
     close $handle
     run_post gains.tcl $folder
 } -match glob -result {fails *not the 20 us window*}
+
+test frame-9 {the worst lit frame in the other order} {
+    set lit4 [run_post frame.tcl [variant frame_ok lit4 {^held (\S+ \S+ \S+ \S+ \S+) \S+} {held \1 1.21}]]
+    set lit3 [run_post frame.tcl [variant frame_ok lit3 {^held (.*) \S+$} {held \1 0.9625}]]
+    list [figure $lit4 gain_err_pct] [figure $lit3 track_err_pct]
+} {-7.5000 10.0000}
+
+test frame-10 {a missing windows line fails} -body {
+    run_post frame.tcl [variant frame_ok nowindows {^windows .*} {}]
+} -match glob -result {fails *no windows line*}
 
 removeDirectory posts_scratch
 set failed $::tcltest::numTests(Failed)
