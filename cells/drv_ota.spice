@@ -5,9 +5,16 @@ xmb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xmbn pb IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the diode
 xmbp pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos diode for the sources
 
+* bias filter
+* the output source copies the diodes thirty times, so their noise reaches OUT
+* unless its gate is filtered
+xfilter_r pb bias VSS sky130_fd_pr__res_high_po_0p35 l=100 $ about 100 kohm; a pfet here turns off at ss_cold
+xfilter_c1 VDD bias sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ 1 pF, two put the filter pole near 0.8 MHz
+xfilter_c2 VDD bias sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ 1 pF, two put the filter pole near 0.8 MHz
+
 * tail 40 uA and output source 150 uA, fingers equal to the diode
-xmt tail pb VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 8 units, 40 uA
-xmo OUT pb VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=30 ad=34.8 as=34.8 pd=257.4 ps=257.4 $ 30 units, 150 uA slews 5 pF
+xmt tail bias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 8 units, 40 uA
+xmo OUT bias VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=30 ad=34.8 as=34.8 pd=257.4 ps=257.4 $ 30 units, 150 uA slews 5 pF
 
 * input pair
 * lvt for tail headroom at 0.45 V. The bodies sit at VDD, so the body effect lifts the
