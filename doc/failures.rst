@@ -60,3 +60,15 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - control_parameters
      - driver_loop
      - driver_loop at tt
+   * - gain_held_lag
+     - gain_ota
+     - gains at tt and ss_hot
+   * - gains_slope_start
+     - gains
+     - gains at tt
+   * - drv_ota_reset_margin
+     - drv_ota
+     - driver_loop at ss_cold_rclow and ff_hot
+   * - drv_ota_bias_filter
+     - drv_ota
+     - driver_loop at ss_cold_rclow

@@ -5,4 +5,4 @@ With the gains bench holding the output after a 20 us window (SMP opened through
 
 While it tracks a ramp, the gain stage lags by the ramp rate times 1 / (2 pi beta GBW), and SMP freezes that lag into the held sample. At 4x beta is about 0.2, and gain_ota (15 uA tail, 4 pF Miller capacitor) crossed over near 2.5 MHz in that state, so the lag was about 0.5 % of a 20 us ramp.
 
-gain_ota now has a 30 uA tail on a 40 um pair, a 3 pF Miller capacitor with about 2 kohm in series, and a 100 uA second stage at the load's current density, so the 4x tracking loop crosses over at 5.0 MHz at tt. The second stage holds the reset state, with beta = 1 into 5.3 pF, at 79.5 deg at tt and 71.8 deg at ff_hot. The held 4x gain is now -0.334 % at tt and -0.402 % at ss_hot with the same commands, and -0.362 to -0.440 % over the 10 mismatch samples at ss_hot (``--corner ss_hot`` with its default samples). The OTA draws 135 uA instead of 60 uA.
+A first fix (30 uA tail on a 40 um pair, 3 pF Miller capacitor with about 2 kohm in series, 100 uA second stage at the load's current density) gave -0.334 % at tt and -0.402 % at ss_hot with the same commands. The noise bench then showed that the gain stage's reset noise, frozen at the clamp, goes as kT over the Miller capacitor. gain_ota now has a 45 uA tail on a 60 um pair over 4.5 pF, which keeps the same bandwidth with half again the capacitor, and the same 100 uA second stage. The 4x tracking loop crosses over at 4.7 MHz at tt, and the reset state at 4x (beta = 1 into 5.3 pF) has 86.7 deg at tt and 76.2 deg at ff_hot. The held 4x gain is -0.335 % at tt (``--samples 0``), and over the 10 mismatch samples stage_gain_match reads 0.299 to 0.374 % at tt and 0.364 to 0.439 % at ss_hot (``signoff sim signoff/readout.toml gains --corner CORNER -j 1``). The OTA draws 150 uA instead of 60 uA.
