@@ -401,6 +401,15 @@ test frame-10 {a missing windows line fails} -body {
     run_post frame.tcl [variant frame_ok nowindows {^windows .*} {}]
 } -match glob -result {fails *no windows line*}
 
+test settle-8 {a garbled kicks line fails} -body {
+    set folder [settle_case garbledkicks 20e-9 20e-9]
+    set handle [open [file join $folder run.log] w]
+    puts $handle "edges 1.5e-6 3.5e-6 5.5e-6"
+    puts $handle "kicks 6e-6 x 8e-6 9e-6"
+    close $handle
+    run_post settle.tcl $folder
+} -match glob -result {fails *garbled kicks*}
+
 removeDirectory posts_scratch
 set failed $::tcltest::numTests(Failed)
 cleanupTests
