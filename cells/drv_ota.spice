@@ -22,13 +22,15 @@ xmo OUT bias VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=30 ad=34.8 as=34.8 pd=
 xm1 d1 INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96 $ lvt, wide for gm and matching
 xm2 d2 INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96 $ as xm1
 
-* mirror load at the second stage's current density, so both drains sit at one vgs
-xm3 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ long for first-stage gain
-xm4 d2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ as xm3
+* mirror load
+* narrow and long, so its gm and its noise stay below the pair's. It runs denser than
+* the second stage, which costs a millivolt or two of offset at the output
+xm3 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low gm for low noise
+xm4 d2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xm3
 
-* second stage at the mirror's current density
+* second stage
 * 150 uA puts the output pole with 5 pF and cin far enough above the reset crossing
-xm6 OUT d2 VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1.5 nf=15 ad=26.1 as=26.1 pd=188.7 ps=188.7 $ mirror current density, 150 uA
+xm6 OUT d2 VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1.5 nf=15 ad=26.1 as=26.1 pd=188.7 ps=188.7 $ wide for gm, 150 uA
 
 * miller compensation
 * about 4 kohm puts the zero in the left half plane, above the crossing

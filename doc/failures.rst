@@ -72,3 +72,6 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - drv_ota_bias_filter
      - drv_ota
      - driver_loop at ss_cold_rclow
+   * - drv_ota_mirror_noise
+     - drv_ota
+     - noise at ss_hot and tt
