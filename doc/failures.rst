@@ -72,3 +72,18 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - ctia_filter_startup
      - ctia_ota
      - review of the first cut; scratch start-up transients
+   * - gain_held_lag
+     - gain_ota
+     - gains at tt and ss_hot
+   * - gains_slope_start
+     - gains
+     - gains at tt
+   * - drv_ota_reset_margin
+     - drv_ota
+     - driver_loop at ss_cold_rclow and ff_hot
+   * - drv_ota_bias_filter
+     - drv_ota
+     - driver_loop at ss_cold_rclow
+   * - drv_ota_mirror_noise
+     - drv_ota
+     - noise at ss_hot and tt
