@@ -8,7 +8,7 @@ xvrefs VREFS 0 reference level=1.25
 ibias IBIAS 0 5u
 
 * photocurrent steps on at light, so a code run sees its dark ramp first
-.param photo=20n light=3u sel0=0 sel1=0 sel2=0 sel3=0 selb=0 selc=0
+.param photo=10n light=4.5u sel0=0 sel1=0 sel2=0 sel3=0 selb=0 selc=0
 iph PHOTO 0 pwl(0 0 {light} 0 {light+10n} {photo})
 xpad PHOTO IN VDD 0 det_pad
 xchan VDD 0 IN VREF VREFS IBIAS OUT rst_i rst_s smp cs0 cs1 cs2 cs3 gb gc channel
@@ -16,7 +16,7 @@ xadc OUT 0 adc
 
 * lone kit unit under the same current
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-iunit 0 unit pwl(0 0 {light} 0 {light+10n} 20n)
+iunit 0 unit pwl(0 0 {light} 0 {light+10n} 10n)
 runit unit 0 1T
 
 * frame pins as the sequencer drives them: ctia release, clamp 0.5 us later,
@@ -42,33 +42,33 @@ xp9 gc_a gc VDD 0 logic_pin
 
 .control
 save v(xchan.ctia_out) v(xchan.gain_out) v(unit) v(rst_s) v(smp)
-echo "unit_current 20e-9" > gains.txt
-echo "code_times 1.5e-6 3e-6 3.8e-6 5.3e-6" >> gains.txt
+echo "unit_current 10e-9" > gains.txt
+echo "code_times 3e-6 4.5e-6 6.5e-6 8e-6" >> gains.txt
 
 * every capacitor code at 1x: the dark ramp is read once the release step
-* has settled, then light at 3 us ramps the ctia over 0.5 to 0.65 V, read
-* from 0.8 us after the step, when the ctia's own lag has built up
+* has settled, then light at 4.5 us ramps the ctia over about 0.53 to 0.6 V,
+* read from 2 us after the step, when the ctia's own lag has built up
 let code = 0
 while code < 16
   let bit0 = code - 2 * floor(code / 2)
   let bit1 = floor(code / 2) - 2 * floor(code / 4)
   let bit2 = floor(code / 4) - 2 * floor(code / 8)
   let bit3 = floor(code / 8)
-  let current = 20e-9 * (code + 1)
+  let current = 10e-9 * (code + 1)
   alterparam sel0 = $&bit0
   alterparam sel1 = $&bit1
   alterparam sel2 = $&bit2
   alterparam sel3 = $&bit3
   alterparam photo = $&current
-  alterparam light = 3e-6
+  alterparam light = 4.5e-6
   reset
-  tran 5n 5.3u 0 10n
-  meas tran da find v(xchan.ctia_out) at=1.5u > /dev/null
-  meas tran db find v(xchan.ctia_out) at=3u > /dev/null
-  meas tran la find v(xchan.ctia_out) at=3.8u > /dev/null
-  meas tran lb find v(xchan.ctia_out) at=5.3u > /dev/null
-  meas tran ua find v(unit) at=3.8u > /dev/null
-  meas tran ub find v(unit) at=5.3u > /dev/null
+  tran 5n 8u 0 10n
+  meas tran da find v(xchan.ctia_out) at=3u > /dev/null
+  meas tran db find v(xchan.ctia_out) at=4.5u > /dev/null
+  meas tran la find v(xchan.ctia_out) at=6.5u > /dev/null
+  meas tran lb find v(xchan.ctia_out) at=8u > /dev/null
+  meas tran ua find v(unit) at=6.5u > /dev/null
+  meas tran ub find v(unit) at=8u > /dev/null
   echo code $&code $&current $&da $&db $&la $&lb $&ua $&ub >> gains.txt
   setplot const
   destroy all
