@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, against the specification alone. Each finding below was fixed in the plan and, where it applies, in the circuits and the sequencer. The last column names the row, figure or test that covers it now, and says so where the cover is still to come.
+The plan was reviewed before design work by reading and hand calculation, against the specification alone (D1 to D11). The first cut was reviewed again from its netlists, decks and run folders, with short scratch simulations and one run of every bench at four crossings of the specification's ranges (R1 to R9). Each finding below was fixed in the plan and, where it applies, in the circuits, the benches and the sequencer. The last column names the row, figure or test that covers it now, and says so where the cover is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,48 @@ The plan was reviewed before design work by reading and hand calculation, agains
      - minor
      - CTIA 0.03 %, gain stage 0.1 %, driver 0.05 %.
      - inl.
+   * - R1
+     - The noise bench took the integrate-state spectrum for both the clamp and the sample. At the clamp the gain stage is in reset, so Cs freezes the CTIA output noise over the CTIA's whole bandwidth (230 to 239 uV above 100 kHz at the CTIA output, against 123 to 129 uV filtered by the 4x loop). The two-state bench read 416.2 e- at tt and 485.7 e- at ff_hot_low on the first cut, against the 339.4 e- that the old bench printed at tt.
+     - fatal
+     - The noise bench runs .noise in each event's own state: the sample in the integrate state, the clamp on a probe of the charge frozen at the release of RST_S (CTIA output across Cs, the gain stage's and the driver's reset charge). The low band takes the 20 us window weight on the sample spectrum and the two events' variances add above it. The output is referred to the input with the held gain of a lit and a dark window. The channel was then made quieter (R4).
+     - read_noise at every corner, ff_hot_low included; measure::two_state_variance and measure::noise_blocks, tested in tests/measure.test; the noise post, tested in tests/posts.test.
+   * - R2
+     - stage_gain_match read the tracking slope with SMP held high. The lag of the tracking gain stage is frozen when SMP opens, so the held 4x gain was -0.67 % at tt and -0.82 % at ss_hot against -0.14 % tracking.
+     - serious
+     - The gains bench holds the output 20 us after the clamp, opens SMP through the logic pins and gain_net's own break-before-make, and subtracts a dark frame at the same gain. gain_ota got a 45 uA pair and a 4.5 pF Miller capacitor.
+     - stage_gain_match, 10 samples at each corner.
+   * - R3
+     - xcascode_n2 of ctia_ota sat 27 mV from triode at ss_hot with the output at its 0.45 V start, so the CTIA gain fell over the 0.45 to 0.65 V that 4x uses (-1.41 % end to end at ss_hot). The code slopes hid it by ramping over 0.54 to 0.76 V without subtracting the dark leakage at IN.
+     - serious
+     - The ncas diode splits the 0.45 V start between the sinks and the cascodes. Code slopes are dark-subtracted and read at the bottom of the swing. The frame bench has a lit frame at N = 1 and 4x.
+     - slope_match; function_tt and function_corners; the noise bench prints sink_margin_mv and cascode_margin_mv and voids a run where either is under 50 mV.
+   * - R4
+     - The CTIA sinks had the input pair's gm and made 42 to 48 % of the read-noise variance. The driver's NMOS mirror and the gain OTA's pair made 13 to 17 % each.
+     - serious
+     - 12 pF of MIM at the CTIA output, longer sinks at lower gm, a quieter gain OTA with a filtered bias, and a narrower driver mirror with a filtered output-source bias. The sinks' gm is still 0.49 mS against the pair's 0.57 mS at ss_hot, not a third of it, because the sinks and cascodes must fit under the 0.45 V start.
+     - read_noise; the breakdown by block printed by the noise bench.
+   * - R5
+     - Outside the four locked corners the worst read noise was at ff, 1.71 V, 85 C with passives high (392.9 e-).
+     - serious
+     - Fifth locked corner ff_hot_low; the crossings are run again after the redesign.
+     - Every row at ff_hot_low; ``make crossings``, recorded in doc/crossings.rst.
+   * - R6
+     - At ss_hot the first valid frame was still drifting: blank-frame dark ramps of -30.6, -12.5 and +2.8 mV against +5.1 mV settled. The slow node was the CTIA tail-gate filter.
+     - minor
+     - The tail filter is one 0.3 Mohm channel instead of two.
+     - frame prints drift_mv, the last blank frame against the first valid dark frame.
+   * - R7
+     - The driver's reset-state phase margin was 62.0 deg at ss, 1.71 V, -40 C with passives low.
+     - minor
+     - drv_ota has a 150 uA output stage with a filtered output-source bias.
+     - driver_stable; driver_loop at ss_cold_rclow in ``make crossings``.
+   * - R8
+     - The ADC was a fixed 5 pF, so no bench applied the kick of a sampling capacitor connected at the start of VALID.
+     - minor
+     - The ADC is a kit transmission gate driven from VALID and 5 pF precharged between samples to the end of the range away from the next held output, in the frame and settle benches.
+     - settle (both kicks must move OUT and settle back); frame.
+   * - R9
+     - The detector has no shunt resistance or dark current, the pad junction has no shot noise and VREF is noiseless.
+     - minor
+     - The datasheet states the detector assumptions and the VREF noise density that the read noise allows.
+     - Not covered: the datasheet is not written yet, and it is listed in signoff/pending.
