@@ -31,13 +31,12 @@ foreach corner $corners {
     file delete -force $folder
     file mkdir $folder
     set command [list signoff sim $config {*}$benches --corner $corner --samples 0 --out $folder -j $jobs]
-    set status [catch {exec {*}$command 2>@1} output]
+    catch {exec {*}$command 2>@1} output
     set handle [open [file join $folder sim.log] w]
     puts $handle $output
     close $handle
-    if {$status} {
-        incr failures
-    }
+    # signoff sim also exits non-zero for a printed-only row, so a failed
+    # bench is found by its missing figures below
     set seen {}
     foreach line [split $output \n] {
         if {[regexp {^(\S+) (\S+): (\S+=.*)$} $line -> bench where pairs] && $where eq $corner} {
