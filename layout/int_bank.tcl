@@ -1,0 +1,382 @@
+set top int_bank
+foreach path [glob -nocomplain *.mag] {
+    file delete $path
+}
+
+# device cells, made before units change
+set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03]
+
+proc mos {type w l nf} {
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf viagl 100]
+    load $name
+    set ring [property FIXED_BBOX]
+    return [dict create cell $name type $type w $w l $l nf $nf \
+        ring_x [expr {[lindex $ring 2] * 0.005}] ring_y [expr {[lindex $ring 3] * 0.005}]]
+}
+
+# switch bands, one per group: select, park, inverter
+# generator w is per finger
+set bands {}
+foreach {group w nf} {3 4 2  2 4 1  1 2 1  0 1 1} {
+    dict set bands $group [list \
+        [mos nfet_01v8 $w 0.5 $nf] [mos nfet_01v8 $w 0.15 $nf] \
+        [mos nfet_01v8 0.5 0.15 1] [mos pfet_01v8 1 0.15 1]]
+}
+set reset [mos nfet_01v8 4 0.15 1]
+
+load $top
+units microns
+box values 0 0 0 0
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# metal pads around via1 and via2 for their one-direction enclosure rules
+proc via {type x y dx dy} {
+    switch $type {
+        via1 { set pads {metal1 0 0.04 metal2 0 0.04} }
+        via2 { set pads {metal2 0 0.05 metal3 0.03 0.05} }
+        default { set pads {} }
+    }
+    foreach {layer grow_x grow_y} $pads {
+        rect $layer [expr {$x - $dx - $grow_x}] [expr {$y - $dy - $grow_y}] \
+            [expr {$x + $dx + $grow_x}] [expr {$y + $dy + $grow_y}]
+    }
+    rect $type [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+}
+
+proc pin {name layer x y} {
+    box values $x $y $x $y
+    label $name center $layer
+}
+
+# capacitor array
+# 6 x 6 grid, column pitch 16 um and row pitch 14 um; the outer ring is dummies
+set pitch_x 16.0
+set pitch_y 14.0
+proc centre {i j} {
+    global pitch_x pitch_y
+    return [list [expr {$i * $pitch_x}] [expr {-$j * $pitch_y}]]
+}
+
+# groups about a common centroid, the fixed unit on IN
+set pattern {
+    {plate2 plate3 plate2 plate3}
+    {plate3 plate1 plate3 IN}
+    {plate0 plate3 plate1 plate3}
+    {plate3 plate2 plate3 plate2}
+}
+# metal5 tracks over each row, 3.2 um apart
+set tracks {
+    {plate2 plate3}
+    {plate3 plate1 IN}
+    {plate0 plate3 plate1}
+    {plate3 plate2}
+}
+set track_offset {3.2 0.0 -3.2}
+
+# the right half is turned half round, so the array is symmetric about its centre.
+# every top plate then leaves toward the nearer side, and no track crosses more
+# than one bottom plate contact on its way out
+proc turned {i j} {
+    expr {($i == 3 || $i == 4) && $j >= 1 && $j <= 4}
+}
+for {set i 0} {$i < 6} {incr i} {
+    for {set j 0} {$j < 6} {incr j} {
+        lassign [centre $i $j] x y
+        box values 0 0 0 0
+        if {[turned $i $j]} {
+            getcell $unit 180 child 0 0 parent ${x}um ${y}um
+        } else {
+            place $unit $x $y
+        }
+    }
+}
+
+# dummies: top plate tied to its own bottom plate, bottom plates joined into a ring on VSS
+proc dummy {i j} {
+    expr {$i == 0 || $i == 5 || $j == 0 || $j == 5}
+}
+for {set i 0} {$i < 6} {incr i} {
+    for {set j 0} {$j < 6} {incr j} {
+        if {![dummy $i $j]} continue
+        lassign [centre $i $j] x y
+        rect metal4 [expr {$x + 4.4}] [expr {$y - 4.0}] [expr {$x + 6.2}] [expr {$y + 4.0}]
+    }
+}
+foreach j {0 5} {
+    for {set i 0} {$i < 5} {incr i} {
+        # the gap between the last two bottom dummies carries OUT out of the array
+        if {$j == 5 && $i == 4} continue
+        lassign [centre $i $j] x y
+        rect metal3 [expr {$x + 6.445}] [expr {$y - 2}] [expr {$x + $pitch_x - 6.445}] [expr {$y + 2}]
+    }
+}
+foreach i {0 5} {
+    for {set j 0} {$j < 5} {incr j} {
+        lassign [centre $i $j] x y
+        rect metal3 [expr {$x - 2}] [expr {$y - $pitch_y + 5.715}] [expr {$x + 2}] [expr {$y - 5.715}]
+    }
+}
+
+# bottom plates on OUT: joined down each column, then along the gap under the last row
+# narrow links, because each widens the plate under a top plate edge
+for {set i 1} {$i <= 4} {incr i} {
+    for {set j 1} {$j < 4} {incr j} {
+        lassign [centre $i $j] x y
+        rect metal3 [expr {$x - 0.5}] [expr {$y - $pitch_y + 5.715}] [expr {$x + 0.5}] [expr {$y - 5.715}]
+    }
+}
+lassign [centre 1 4] x1 y4
+lassign [centre 4 4] x4 y4
+# unrelated metal3 keeps 1.34 um from a mimcap (capm.11), which sets these edges
+set out_bottom [expr {$y4 - 7.1}]
+rect metal3 [expr {$x1 - 6.445}] $out_bottom [expr {$x4 + 8.2}] [expr {$y4 - 5.715}]
+set out_x [expr {$x4 + 7.6}]
+set out_y -78.5
+rect metal3 [expr {$out_x - 0.6}] [expr {$out_y - 0.5}] [expr {$out_x + 0.6}] $out_bottom
+
+# top plates: metal4 stub into the gap beside the unit, via4 there, metal5 track
+# to a bus on that side. A via4 on the plate itself is refused across the subcell
+# boundary. The left buses reach the right ones over the top row of dummies
+set bus_x [dict create \
+    right:plate3 89.0 right:plate2 91.4 right:plate1 93.8 right:plate0 96.2 right:IN 98.6 \
+    left:plate3 -9.0 left:plate2 -11.4 left:plate1 -13.8 left:plate0 -16.2]
+set bus_top [dict create]
+set bus_bottom [dict create]
+proc extend {name y} {
+    global bus_top bus_bottom
+    if {![dict exists $bus_top $name] || $y > [dict get $bus_top $name]} {
+        dict set bus_top $name $y
+    }
+    if {![dict exists $bus_bottom $name] || $y < [dict get $bus_bottom $name]} {
+        dict set bus_bottom $name $y
+    }
+}
+
+for {set row 0} {$row < 4} {incr row} {
+    set j [expr {$row + 1}]
+    set inner [dict create]
+    for {set column 0} {$column < 4} {incr column} {
+        set i [expr {$column + 1}]
+        lassign [centre $i $j] x y
+        set net [lindex $pattern $row $column]
+        set ty [expr {$y + [lindex $track_offset [lsearch -exact [lindex $tracks $row] $net]]}]
+        set side [expr {[turned $i $j] ? 1 : -1}]
+        set half [expr {[turned $i $j] ? "right" : "left"}]
+        rect metal4 [expr {$x + $side * 8.8}] [expr {$ty - 0.6}] [expr {$x + $side * 5.8}] [expr {$ty + 0.6}]
+        set vx [expr {$x + $side * 8.2}]
+        via via4 $vx $ty 0.59 0.59
+        if {![dict exists $inner $half:$net] || $side * ($vx - [dict get $inner $half:$net]) < 0} {
+            dict set inner $half:$net $vx
+        }
+    }
+    dict for {name vx} $inner {
+        set bx [dict get $bus_x $name]
+        set ty [expr {-$j * $pitch_y + [lindex $track_offset [lsearch -exact [lindex $tracks $row] [lindex [split $name :] 1]]]}]
+        rect metal5 [expr {min($vx, $bx) - 0.8}] [expr {$ty - 0.8}] [expr {max($vx, $bx) + 0.8}] [expr {$ty + 0.8}]
+        via via4 $bx $ty 0.59 0.59
+        extend $name $ty
+    }
+}
+
+set top_line [dict create plate3 4.8 plate2 1.6 plate1 -1.6 plate0 -4.8]
+dict for {net ty} $top_line {
+    set lx [dict get $bus_x left:$net]
+    set rx [dict get $bus_x right:$net]
+    rect metal5 [expr {$lx - 0.8}] [expr {$ty - 0.8}] [expr {$rx + 0.8}] [expr {$ty + 0.8}]
+    via via4 $lx $ty 0.59 0.59
+    via via4 $rx $ty 0.59 0.59
+    extend left:$net $ty
+    extend right:$net $ty
+}
+
+# switch bands
+# metal1 at the devices, metal2 vertical, metal3 horizontal lines
+set line_pitch 1.0
+proc line {y x1 x2} {
+    rect metal3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+}
+proc drop {x y_from y_to} {
+    rect metal2 [expr {$x - 0.1}] [expr {min($y_from, $y_to)}] [expr {$x + 0.1}] [expr {max($y_from, $y_to)}]
+    via via2 $x $y_to 0.15 0.2
+}
+
+# place a transistor; nets are {gate ring strip0 strip1}, the outer strips of two fingers share strip0
+proc transistor {device x y nets lines} {
+    set w [dict get $device w]
+    set l [dict get $device l]
+    set nf [dict get $device nf]
+    set rx [dict get $device ring_x]
+    place [dict get $device cell] $x $y
+    lassign $nets gate ring first second
+
+    # gate pads, above and below each finger, joined on the right
+    if {[dict get $device type] eq "pfet_01v8"} {
+        set pad [expr {$w / 2.0 + 0.205}]
+    } else {
+        set pad [expr {$w / 2.0 + 0.16}]
+    }
+    set pitch [expr {$l + 0.29}]
+    set left [expr {$x - ($nf - 1) * $pitch / 2.0 - max(($l - 0.04) / 2.0, 0.145)}]
+    set right [expr {$x + $rx + 0.76}]
+    foreach side {1 -1} {
+        set y1 [expr {$y + $side * $pad}]
+        set y2 [expr {$y + $side * ($pad + 0.23)}]
+        rect metal1 $left [expr {min($y1, $y2)}] $right [expr {max($y1, $y2)}]
+    }
+    rect metal1 [expr {$x + $rx + 0.44}] [expr {$y - $pad - 0.23}] $right [expr {$y + $pad + 0.23}]
+    set gx [expr {$x + $rx + 0.6}]
+    set gy [expr {$y + $pad + 0.115}]
+    via via1 $gx $gy 0.13 0.13
+    drop $gx $gy [dict get $lines $gate]
+
+    # guard ring, contacted on its left side
+    set ringx [expr {$x - $rx}]
+    via via1 $ringx $y 0.13 0.13
+    drop $ringx $y [dict get $lines $ring]
+
+    # source and drain strips
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        set net [expr {$k % 2 ? $second : $first}]
+        set target [dict get $lines $net]
+        set sy [expr {$target > $y ? $y + $w / 2.0 - 0.17 : $y - $w / 2.0 + 0.17}]
+        via via1 $sx $sy 0.13 0.13
+        drop $sx $sy $target
+    }
+    return [expr {$x + $rx}]
+}
+
+set band_y [dict create 3 -14.0 2 -28.0 1 -42.0 0 -56.0]
+set band_x 103.0
+set band_end {}
+set line_ends {}
+foreach group {3 2 1 0} {
+    set y [dict get $band_y $group]
+    set devices [dict get $bands $group]
+    set half 0.0
+    foreach device $devices {
+        set half [expr {max($half, [dict get $device ring_y] + 0.2)}]
+    }
+    set lines [dict create]
+    set k 0
+    foreach net {IN plate csb VSS VDD} {
+        dict set lines $net [expr {$y - $half - 0.9 - $k * $line_pitch}]
+        incr k
+    }
+    dict set lines csb_gate [expr {$y + $half + 0.9}]
+    dict set lines CS [expr {$y + $half + 0.9 + $line_pitch}]
+
+    lassign $devices select park inverter_n inverter_p
+    set x [expr {$band_x + [dict get $select ring_x]}]
+    set edge [transistor $select $x $y {CS VSS IN plate} $lines]
+    set x [expr {$edge + 2.4 + [dict get $park ring_x]}]
+    set edge [transistor $park $x $y {csb_gate VSS plate VSS} $lines]
+    set link [expr {$edge + 1.5}]
+    set x [expr {$edge + 2.4 + [dict get $inverter_n ring_x]}]
+    set edge [transistor $inverter_n $x $y {CS VSS csb VSS} $lines]
+    set x [expr {$edge + 2.4 + [dict get $inverter_p ring_x]}]
+    set edge [transistor $inverter_p $x $y {CS VDD csb VDD} $lines]
+    lappend band_end $edge
+
+    # inverter output up to the park gate
+    rect metal2 [expr {$link - 0.1}] [dict get $lines csb] [expr {$link + 0.1}] [dict get $lines csb_gate]
+    via via2 $link [dict get $lines csb] 0.15 0.2
+    via via2 $link [dict get $lines csb_gate] 0.15 0.2
+
+    dict set band_lines $group $lines
+    extend right:IN [dict get $lines IN]
+    extend right:plate$group [dict get $lines plate]
+}
+
+# reset switch, IN to OUT, below the bands
+set reset_y [expr {$out_y + [dict get $reset ring_y] + 0.2 + 0.9 + $line_pitch}]
+set half [expr {[dict get $reset ring_y] + 0.2}]
+set reset_lines [dict create \
+    OUT $out_y VSS [expr {$out_y + $line_pitch}] \
+    IN [expr {$reset_y + $half + 0.9}] RST [expr {$reset_y + $half + 0.9 + $line_pitch}]]
+set reset_x [expr {$band_x + [dict get $reset ring_x]}]
+lappend band_end [transistor $reset $reset_x $reset_y {RST VSS OUT IN} $reset_lines]
+set reset_pitch [expr {[dict get $reset l] + 0.29}]
+extend right:IN [dict get $reset_lines IN]
+
+# lines, buses and rails
+set end [expr {[tcl::mathfunc::max {*}$band_end] + 1.5}]
+set vss_x $end
+set vdd_x [expr {$end + 1.2}]
+set edge_x [expr {$end + 2.6}]
+set short [expr {$end - 0.8}]
+
+dict for {net x} $bus_x {
+    rect metal4 [expr {$x - 0.6}] [expr {[dict get $bus_bottom $net] - 0.6}] \
+        [expr {$x + 0.6}] [expr {[dict get $bus_top $net] + 0.6}]
+}
+foreach group {3 2 1 0} {
+    set lines [dict get $band_lines $group]
+    set plate_x [dict get $bus_x right:plate$group]
+    set in_x [dict get $bus_x right:IN]
+    line [dict get $lines IN] [expr {$in_x - 0.6}] $short
+    via via3 $in_x [dict get $lines IN] 0.4 0.25
+    line [dict get $lines plate] [expr {$plate_x - 0.6}] $short
+    via via3 $plate_x [dict get $lines plate] 0.4 0.25
+    line [dict get $lines csb] [expr {$band_x - 1}] $short
+    line [dict get $lines csb_gate] [expr {$band_x - 1}] $short
+    line [dict get $lines VSS] [expr {$band_x - 1}] [expr {$vss_x + 0.3}]
+    via via2 $vss_x [dict get $lines VSS] 0.2 0.2
+    line [dict get $lines VDD] [expr {$band_x - 1}] [expr {$vdd_x + 0.3}]
+    via via2 $vdd_x [dict get $lines VDD] 0.2 0.2
+    line [dict get $lines CS] [expr {$band_x - 1}] $edge_x
+    pin CS$group metal3 [expr {$edge_x - 0.2}] [dict get $lines CS]
+}
+# the dummy ring reaches VSS through the top band, in metal2 under the ring
+# because metal3 keeps 1.34 um from every mimcap it does not enclose
+set vss_y [dict get $band_lines 3 VSS]
+line $vss_y 87.0 $band_x
+via via2 87.4 $vss_y 0.2 0.2
+rect metal2 79.6 [expr {$vss_y - 0.3}] 87.6 [expr {$vss_y + 0.3}]
+via via2 80.0 $vss_y 0.2 0.2
+
+set in_x [dict get $bus_x right:IN]
+# IN above the switch and OUT below it, each line stopping at its strip
+line [dict get $reset_lines IN] [expr {$in_x - 0.6}] [expr {$reset_x + $reset_pitch / 2 + 0.3}]
+via via3 $in_x [dict get $reset_lines IN] 0.4 0.25
+line $out_y [expr {$out_x - 0.6}] [expr {$reset_x - $reset_pitch / 2 + 0.3}]
+line [dict get $reset_lines VSS] [expr {$band_x - 1}] [expr {$vss_x + 0.3}]
+via via2 $vss_x [dict get $reset_lines VSS] 0.2 0.2
+line [dict get $reset_lines RST] [expr {$band_x - 1}] $edge_x
+
+set rail_top [expr {[dict get $band_lines 3 CS] + 0.5}]
+set rail_bottom [expr {[dict get $reset_lines VSS] - 0.5}]
+rect metal2 [expr {$vss_x - 0.2}] $rail_bottom [expr {$vss_x + 0.2}] $rail_top
+rect metal2 [expr {$vdd_x - 0.2}] [dict get $band_lines 0 VDD] [expr {$vdd_x + 0.2}] $rail_top
+
+# ports
+pin VDD metal2 $vdd_x [expr {$rail_top - 0.2}]
+pin VSS metal2 $vss_x [expr {$rail_top - 0.2}]
+pin IN metal4 $in_x [expr {[dict get $bus_top right:IN] + 0.4}]
+pin OUT metal3 $out_x [expr {$out_y - 0.2}]
+pin RST metal3 [expr {$edge_x - 0.2}] [dict get $reset_lines RST]
+
+# check with the rules that signoff uses
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+set errors [drc listall count total]
+puts "drc errors: $errors"
+foreach {why boxes} [drc listall why] {
+    puts "$why: [llength $boxes] at [lindex $boxes 0]"
+}
+
+save $top
+writeall force
+gds write $top
+quit -noprompt
