@@ -50,9 +50,4 @@ xunit12 plate3 OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF unit
 xunit13 plate3 OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF unit
 xunit14 plate3 OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF unit
 xunit15 plate3 OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF unit
-
-* wire
-cw_in IN VSS 5f
-cw_out OUT VSS 10f
-cw_plate3 plate3 VSS 3f
 .ends

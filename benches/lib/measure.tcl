@@ -333,3 +333,20 @@ proc measure::echoed {path name} {
     }
     return $value
 }
+
+# error in % of a capacitor code's ramp against N units, from the ramp of one
+# unit under its own current over the same interval
+proc measure::code_error {code current start end unit_current unit_start unit_end} {
+    foreach value [list $code $current $start $end $unit_current $unit_start $unit_end] {
+        measure::number $value
+    }
+    if {$current <= 0 || $unit_current <= 0} {
+        error "currents must be positive"
+    }
+    if {$end == $start || $unit_end == $unit_start} {
+        error "a ramp is flat"
+    }
+    set units [expr {$code + 1}]
+    set ideal [expr {($unit_end - $unit_start) * $current / ($unit_current * $units)}]
+    return [expr {100.0 * (($end - $start) / $ideal - 1.0)}]
+}
