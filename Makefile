@@ -38,6 +38,7 @@ build/layout/int_bank.pex.spice: build/layout/int_bank.mag layout/pex.tcl layout
 unit:
 	tclsh tests/measure.test
 	tclsh tests/posts.test
+	tclsh tests/layout.test
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -310,6 +310,26 @@ test least-3 {a word fails} -body {
     measure::least {61.5 none}
 } -returnCodes error -match glob -result {*not a number}
 
+test code_error-1 {code 3 against four units, 0.5 % high} {
+    format %.3f [measure::code_error 3 100e-9 0.5 [expr {0.5 + 0.4 * 1.005}] 25e-9 0.1 0.5]
+} 0.500
+
+test code_error-2 {a ramp one unit short reads a quarter high at code 3} {
+    format %.2f [measure::code_error 3 100e-9 0.5 [expr {0.5 + 0.4 * 4 / 3.0}] 25e-9 0.1 0.5]
+} 33.33
+
+test code_error-3 {a falling ramp keeps its sign} {
+    format %.1f [measure::code_error 0 25e-9 0.5 0.1 25e-9 0.1 0.5]
+} -200.0
+
+test code_error-4 {a flat unit ramp fails} -body {
+    measure::code_error 0 25e-9 0.5 0.9 25e-9 0.1 0.1
+} -returnCodes error -match glob -result {*flat*}
+
+test code_error-5 {a word fails} -body {
+    measure::code_error 0 25e-9 0.5 nan 25e-9 0.1 0.5
+} -returnCodes error -match glob -result {*not a number}
+
 removeDirectory measure_scratch
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -285,6 +285,49 @@ test noise-3 {a missing spectrum fails} -body {
     run_post noise.tcl $folder
 } -match glob -result {fails *no table*}
 
+# bank codes with a known error: code 3 reads 0.6 % high, code 12 0.9 % low
+proc bank_case {name {codes 16} {low 0.991}} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder bank.txt] w]
+    puts $handle "unit_current 25e-9"
+    for {set code 0} {$code < $codes} {incr code} {
+        set current [expr {25e-9 * ($code + 1)}]
+        set ramp [expr {$current * 2.5e-6 / (($code + 1) * 0.26e-12)}]
+        set scale [expr {$code == 3 ? 1.006 : ($code == 12 ? $low : 1.0)}]
+        puts $handle "code $code $current 0.5 [expr {0.5 + $ramp * $scale}] 0.1 [expr {0.1 + 25e-9 * 2.5e-6 / 0.26e-12}]"
+    }
+    close $handle
+    return $folder
+}
+
+test bank-1 {largest code error, low code the worst} {
+    figure [run_post bank.tcl [bank_case known]] slope_err_pct
+} 0.9000
+
+test bank-2 {largest code error, high code the worst} {
+    figure [run_post bank.tcl [bank_case high 16 0.997]] slope_err_pct
+} 0.6000
+
+test bank-3 {a missing code fails} -body {
+    run_post bank.tcl [bank_case short 15]
+} -match glob -result {fails *15 codes*}
+
+test bank-4 {a garbled line fails} -body {
+    set folder [bank_case garbled]
+    set handle [open [file join $folder bank.txt] a]
+    puts $handle "code 4 1e-7 0.5 x 0.1 0.3"
+    close $handle
+    run_post bank.tcl $folder
+} -match glob -result {fails *garbled*}
+
+test bank-5 {no code file fails} -body {
+    set folder [bank_case empty]
+    file delete [file join $folder bank.txt]
+    run_post bank.tcl $folder
+} -match glob -result {fails *no code file*}
+
 removeDirectory posts_scratch
 set failed $::tcltest::numTests(Failed)
 cleanupTests

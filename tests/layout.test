@@ -1,0 +1,78 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
+set cases [file join $root tests cases pex]
+set scratch [makeDirectory layout_scratch]
+source [file join $root layout pex_netlist.tcl]
+
+proc corrected {{flat flat.spice} {unit unit.spice}} {
+    set output [file join $::scratch out.spice]
+    correct [file join $::cases $flat] [file join $::cases $unit] [file join $::cases bank.spice] bank $output
+    set handle [open $output r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# copy of a case with one line replaced
+proc variant {case pattern replacement} {
+    set handle [open [file join $::cases $case] r]
+    set text [read $handle]
+    close $handle
+    regsub -line $pattern $text $replacement text
+    set path [file join $::scratch $case]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+test pex-1 {two units and the fixed unit lose the lone unit's coupling} {
+    set text [corrected]
+    list [lindex [regexp -inline -line {^C0 .*$} $text] 0] [lindex [regexp -inline -line {^C1 .*$} $text] 0] \
+        [lindex [regexp -inline -line {^C2 .*$} $text] 0]
+} {{C0 OUT top1 2f} {C1 IN OUT 1f} {C2 OUT VSS 60.5f}}
+
+test pex-2 {ports in the schematic's order, devices kept} {
+    set text [corrected]
+    list [lindex [regexp -inline -line {^\.subckt .*$} $text] 0] [llength [regexp -all -inline -line {^X} $text]]
+} {{.subckt bank VSS IN OUT SEL} 5}
+
+test pex-3 {a coupling smaller than its units fails} -body {
+    variant flat.spice {^C1 IN OUT 12.5f$} {C1 IN OUT 9f}
+    corrected [file join $::scratch flat.spice]
+} -returnCodes error -match glob -result {*negative*}
+
+test pex-4 {units with no coupling between their plates fail} -body {
+    variant flat.spice {^C0 OUT top1 25f$} {}
+    corrected [file join $::scratch flat.spice]
+} -returnCodes error -match glob -result {*no wiring capacitance*}
+
+test pex-5 {a garbled value fails} -body {
+    variant flat.spice {^C3 IN VSS 3.2f} {C3 IN VSS 3.2q}
+    corrected [file join $::scratch flat.spice]
+} -returnCodes error -match glob -result {not a capacitance*}
+
+test pex-6 {a unit file with no unit fails} -body {
+    variant unit.spice {^X0 .*$} {}
+    corrected flat.spice [file join $::scratch unit.spice]
+} -returnCodes error -match glob -result {*0 MIM devices*}
+
+test pex-7 {a port on nothing fails} -body {
+    variant flat.spice {^X4 IN SEL} {X4 IN GATE}
+    corrected [file join $::scratch flat.spice]
+} -returnCodes error -match glob -result {port SEL*}
+
+test farads-1 {suffixes} {
+    lmap value {2.5f 1p 300a 0} { format %.3g [farads $value] }
+} {2.5e-15 1e-12 3e-16 0}
+
+removeDirectory layout_scratch
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+if {$failed > 0} {
+    exit 1
+}
