@@ -36,6 +36,12 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - int_bank_leakage
      - int_bank
      - DC check at tt, 85 C and ff_hot
+   * - int_bank_mim_extraction
+     - int_bank layout
+     - gains at tt on the extracted bank
+   * - int_bank_wiring
+     - int_bank layout
+     - extraction of the drawn bank
    * - ngspice_control_vectors
      - ctia_loop
      - ctia_loop at tt
