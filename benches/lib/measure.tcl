@@ -511,6 +511,8 @@ proc measure::noise_blocks {sample clamp classes window band} {
         dict set blocks $found [expr {[dict get $blocks $found] + $variance}]
     }
     return $blocks
+}
+
 # error in % of a capacitor code's ramp against N units, from the ramp of one
 # unit under its own current over the same interval
 proc measure::code_error {code current start end unit_current unit_start unit_end} {
