@@ -24,16 +24,21 @@ frame: rtl
 # MIM contact coupling that Magic counts twice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/int_bank.pex.spice
+CELLS := int_bank ctia_ota
 
-build/layout/int_bank.mag: layout/int_bank.tcl
+layout: $(CELLS:%=build/layout/%.pex.spice)
+
+build/layout/%.mag: layout/%.tcl
 	mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/int_bank.tcl > int_bank.log 2>&1
-	@grep -q '^drc errors: 0$$' build/layout/int_bank.log || { grep -A20 '^drc errors' build/layout/int_bank.log; exit 1; }
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1
+	@grep -q '^drc errors: 0$$' build/layout/$*.log || { grep -A20 '^drc errors' build/layout/$*.log; exit 1; }
 
-build/layout/int_bank.pex.spice: build/layout/int_bank.mag layout/pex.tcl layout/pex_netlist.tcl cells/int_bank.spice
+build/layout/flat.stamp: $(CELLS:%=build/layout/%.mag) layout/pex.tcl
 	cd build/layout && $(MAGIC) ../../layout/pex.tcl > pex.log 2>&1
-	tclsh layout/pex_netlist.tcl build/layout/int_bank_flat.spice build/layout/mim_unit.spice cells/int_bank.spice int_bank $@
+	touch $@
+
+build/layout/%.pex.spice: build/layout/flat.stamp layout/pex_netlist.tcl cells/%.spice
+	tclsh layout/pex_netlist.tcl build/layout/$*_flat.spice build/layout/$*_unit.spice cells/$*.spice $* $@
 
 unit:
 	tclsh tests/measure.test

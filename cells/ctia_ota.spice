@@ -52,10 +52,4 @@ xload9 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ as xload1
 xload10 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ as xload1
 xload11 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ as xload1
 xload12 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ as xload1
-
-* wire
-cw_out OUT VSS 5f
-cw_mirror mirror VSS 3f
-cw_fold1 fold1 VSS 2f
-cw_fold2 fold2 VSS 2f
 .ends

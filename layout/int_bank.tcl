@@ -1,7 +1,6 @@
 set top int_bank
-foreach path [glob -nocomplain *.mag] {
-    file delete $path
-}
+# load reads back an old top cell and paints over it
+file delete $top.mag
 
 # device cells, made before units change
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03]
@@ -364,6 +363,12 @@ pin VSS metal2 $vss_x [expr {$rail_top - 0.2}]
 pin IN metal4 $in_x [expr {[dict get $bus_top right:IN] + 0.4}]
 pin OUT metal3 $out_x [expr {$out_y - 0.2}]
 pin RST metal3 [expr {$edge_x - 0.2}] [dict get $reset_lines RST]
+
+# inner nets are labelled too, so the extracted netlist keeps the schematic's names
+foreach group {0 1 2 3} {
+    pin plate$group metal4 [dict get $bus_x right:plate$group] [expr {[dict get $bus_top right:plate$group] + 0.4}]
+    pin csb$group metal3 [expr {$band_x - 0.8}] [dict get $band_lines $group csb]
+}
 
 # check with the rules that signoff uses
 select top cell

@@ -27,8 +27,12 @@ proc read_lines {path} {
 }
 
 proc mim {fields} {
-    expr {[llength $fields] >= 4 && [string match X* [lindex $fields 0]]
+    expr {[llength $fields] >= 4 && [string match -nocase x* [lindex $fields 0]]
           && [lindex $fields 3] eq "sky130_fd_pr__cap_mim_m3_1"}
+}
+
+proc size {fields} {
+    lsort [lrange $fields 4 end]
 }
 
 proc unit_coupling {path} {
@@ -38,6 +42,7 @@ proc unit_coupling {path} {
         set fields [regexp -all -inline {\S+} $line]
         if {[mim $fields]} {
             lappend nodes [pair [lindex $fields 1] [lindex $fields 2]]
+            set ::unit_size [size $fields]
         } elseif {[string match C* [lindex $fields 0]] && [llength $fields] >= 4} {
             dict set caps [pair [lindex $fields 1] [lindex $fields 2]] [farads [lindex $fields 3]]
         }
@@ -52,6 +57,56 @@ proc unit_coupling {path} {
     dict get $caps $key
 }
 
+# what makes two devices interchangeable: a MIM's model and plates, or a
+# transistor's model, gate, body, length and its other two terminals in either order
+proc device_key {fields} {
+    if {[mim $fields]} {
+        return [lrange $fields 1 3]
+    }
+    if {[llength $fields] < 6 || ![regexp {fet} [lindex $fields 5]]} {
+        return ""
+    }
+    set length ""
+    foreach field [lrange $fields 6 end] {
+        regexp {^l=(\S+)$} $field -> length
+    }
+    list [lindex $fields 5] [lindex $fields 2] [lindex $fields 4] [expr {double($length)}] \
+        [lsort [list [lindex $fields 1] [lindex $fields 3]]]
+}
+
+# schematic device names, in order, for each key
+proc schematic_names {path cell} {
+    set names [dict create]
+    set inside 0
+    foreach line [read_lines $path] {
+        set fields [regexp -all -inline {\S+} [lindex [split $line \$] 0]]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $fields 1] eq $cell}]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match x* $first]} {
+            set key [device_key $fields]
+            if {$key ne ""} {
+                dict lappend names $key [lindex $fields 0]
+                dict set ::drain_of $key [lindex $fields 1]
+            }
+        }
+    }
+    return $names
+}
+
+proc swap_ends {fields} {
+    set drain [lindex $fields 1]
+    lset fields 1 [lindex $fields 3]
+    lset fields 3 $drain
+    set swapped [lrange $fields 0 5]
+    foreach field [lrange $fields 6 end] {
+        lappend swapped [string map {ad= as= as= ad= pd= ps= ps= pd=} $field]
+    }
+    return $swapped
+}
+
 proc ports {path cell} {
     foreach line [read_lines $path] {
         set fields [regexp -all -inline {\S+} $line]
@@ -62,10 +117,14 @@ proc ports {path cell} {
     error "$path has no subcircuit $cell"
 }
 
+set drain_of [dict create]
+
 proc correct {flat unit schematic cell output} {
     set per_unit [unit_coupling $unit]
     set ports [ports $schematic $cell]
 
+    set names [schematic_names $schematic $cell]
+    set used [dict create]
     set devices {}
     set caps {}
     set count [dict create]
@@ -74,7 +133,24 @@ proc correct {flat unit schematic cell output} {
         if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] in {* .}} continue
         switch -glob -- [lindex $fields 0] {
             X* {
+                # devices take the schematic's names in turn, so probes reach them; the
+                # fingers past the last name repeat it with a count
+                set key [device_key $fields]
+                if {$key ne "" && [dict exists $names $key]} {
+                    set known [dict get $names $key]
+                    dict incr used $key
+                    set index [dict get $used $key]
+                    set extra [expr {$index - [llength $known]}]
+                    lset fields 0 [expr {$extra <= 0 ? [lindex $known [expr {$index - 1}]] : "[lindex $known end]_[expr {$extra + 1}]"}]
+                    # drain and source as in the schematic, so vds keeps its sign
+                    if {![mim $fields] && [lindex $fields 1] ne [dict get $::drain_of $key]} {
+                        set fields [swap_ends $fields]
+                    }
+                }
                 lappend devices [join $fields " "]
+                if {[mim $fields] && [size $fields] ne $::unit_size} {
+                    error "MIM of another size than the unit in $flat: $line"
+                }
                 if {[mim $fields] && [lindex $fields 1] ne [lindex $fields 2]} {
                     dict incr count [pair [lindex $fields 1] [lindex $fields 2]]
                 }

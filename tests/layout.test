@@ -38,7 +38,7 @@ test pex-1 {two units and the fixed unit lose the lone unit's coupling} {
 
 test pex-2 {ports in the schematic's order, devices kept} {
     set text [corrected]
-    list [lindex [regexp -inline -line {^\.subckt .*$} $text] 0] [llength [regexp -all -inline -line {^X} $text]]
+    list [lindex [regexp -inline -line {^\.subckt .*$} $text] 0] [llength [regexp -all -inline -line {^[Xx]} $text]]
 } {{.subckt bank VSS IN OUT SEL} 5}
 
 test pex-3 {a coupling smaller than its units fails} -body {
@@ -65,6 +65,21 @@ test pex-7 {a port on nothing fails} -body {
     variant flat.spice {^X4 IN SEL} {X4 IN GATE}
     corrected [file join $::scratch flat.spice]
 } -returnCodes error -match glob -result {port SEL*}
+
+test pex-8 {a MIM of another size than the unit fails} -body {
+    variant flat.spice {^X2 top1 OUT (\S+) l=11.03 w=11.03$} {X2 top1 OUT \1 l=22.1 w=22.1}
+    corrected [file join $::scratch flat.spice]
+} -returnCodes error -match glob -result {MIM of another size*}
+
+test pex-9 {devices take the schematic's names, extra fingers counted} {
+    variant bank.spice {^\.ends$} "xsel IN SEL top1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5\n.ends"
+    set output [file join $::scratch out.spice]
+    correct [file join $::cases flat.spice] [file join $::cases unit.spice] [file join $::scratch bank.spice] bank $output
+    set handle [open $output r]
+    set text [read $handle]
+    close $handle
+    lsort [lmap line [regexp -all -inline -line {^x\S+} $text] {set line}]
+} {xsel xunit0}
 
 test farads-1 {suffixes} {
     lmap value {2.5f 1p 300a 0} { format %.3g [farads $value] }
