@@ -42,6 +42,12 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - int_bank_wiring
      - int_bank layout
      - extraction of the drawn bank
+   * - ctia_ota_dummy_gate
+     - ctia_ota layout
+     - lvs of the drawn ota
+   * - extracted_device_names
+     - noise bench, extraction
+     - noise at tt on the extracted cells
    * - ngspice_control_vectors
      - ctia_loop
      - ctia_loop at tt

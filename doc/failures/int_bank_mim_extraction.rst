@@ -18,10 +18,11 @@ cap_mim_m3_1 already holds the whole unit. IHP-Open-PDK issue 802 reports the
 same fault for that kit's MIM, fixed there by giving the MIM layer a plane of
 its own.
 
-The bank is now signed off on its own extraction (``extracted`` in
-signoff/core.toml and signoff/readout.toml). layout/pex.tcl extracts the
-flattened layout and a lone unit in Magic, and layout/pex_netlist.tcl takes
-the lone unit's plate coupling off the capacitor between the two nets of each
-MIM device. Every other wiring capacitance is kept, and signoff checks that the
-netlist matches the schematic and holds at least half of Magic's capacitance
-(459 of 642 fF here).
+Both drawn cells are now signed off on their own extraction (``extracted`` in
+signoff/core.toml and signoff/readout.toml). layout/pex.tcl extracts each
+flattened layout and a lone unit of its MIM size in Magic, and
+layout/pex_netlist.tcl takes the lone unit's plate coupling off the capacitor
+between the two nets of each MIM device: 11.43 fF for the 0.25 pF units of
+int_bank and 43.51 fF for the 1 pF load units of ctia_ota. Every other wiring
+capacitance is kept, and signoff checks that the netlist matches the schematic
+and holds at least half of Magic's capacitance (459 of 642 fF for int_bank).
