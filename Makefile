@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/readout.toml
 VVP := build/rtl/readout_ctrl.vvp
 
-.PHONY: all rtl lint unit test frame crossings clean
+.PHONY: all rtl lint unit layout test frame crossings clean
 
 all: frame
 
@@ -16,20 +16,46 @@ lint:
 	verilator --lint-only -Wall rtl/readout_ctrl.sv
 
 # whole channel at the typical corner, held outputs
-frame: rtl
+frame: rtl layout
 	$(SIGNOFF) sim $(CONFIG) frame --corner tt
 	@grep -E '^(held|change)' build/signoff/readout.sim.frame/spec/frame/tt/post.log
 
 # every analog bench at the crossings outside the locked corners, outside CI
-crossings: rtl
+crossings: rtl layout
 	tclsh crossings/run.tcl
+
+# drawn core: magic draws into build/layout, then the flat extraction less the
+# MIM contact coupling that Magic counts twice
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+CELLS := int_bank ctia_ota
+
+layout: $(CELLS:%=build/layout/%.pex.spice)
+
+build/layout/%.mag: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1
+	@grep -q '^drc errors: 0$$' build/layout/$*.log || { grep -A20 '^drc errors' build/layout/$*.log; exit 1; }
+
+build/layout/flat.stamp: $(CELLS:%=build/layout/%.mag) layout/pex.tcl
+	cd build/layout && $(MAGIC) ../../layout/pex.tcl > pex.log 2>&1
+	touch $@
+
+build/layout/%.pex.spice: build/layout/flat.stamp layout/pex_netlist.tcl cells/%.spice
+	tclsh layout/pex_netlist.tcl build/layout/$*_flat.spice build/layout/$*_unit.spice cells/$*.spice $* $@
 
 unit:
 	tclsh tests/measure.test
 	tclsh tests/posts.test
+	tclsh tests/layout.test
 
-test: rtl lint unit
-	$(SIGNOFF) run $(CONFIG)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: rtl lint unit layout
+	@status=0; for config in $(CONFIGS); do \
+		echo "$(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
