@@ -125,22 +125,36 @@ foreach i {0 5} {
     }
 }
 
-# bottom plates on OUT: joined down each column, then along the gap under the last row
-# narrow links, because each widens the plate under a top plate edge
+# bottom plates on OUT: joined down each column, then across the column gaps
+# in the last row, below its stubs
+# narrow links, because metal3 beyond a top plate edge couples to that plate
 for {set i 1} {$i <= 4} {incr i} {
     for {set j 1} {$j < 4} {incr j} {
         lassign [centre $i $j] x y
         rect metal3 [expr {$x - 0.5}] [expr {$y - $pitch_y + 5.715}] [expr {$x + 0.5}] [expr {$y - 5.715}]
     }
 }
-lassign [centre 1 4] x1 y4
 lassign [centre 4 4] x4 y4
-# unrelated metal3 keeps 1.34 um from a mimcap (capm.11), which sets these edges
+for {set i 1} {$i < 4} {incr i} {
+    lassign [centre $i 4] x y
+    rect metal3 [expr {$x + 6.445}] [expr {$y - 3.7}] [expr {$x + $pitch_x - 6.445}] [expr {$y - 2.7}]
+}
+# OUT leaves under the corner of the last unit. Unrelated metal3 keeps 1.34 um
+# from a mimcap (capm.11), so the bar hangs from the bottom plate
 set out_bottom [expr {$y4 - 7.1}]
-rect metal3 [expr {$x1 - 6.445}] $out_bottom [expr {$x4 + 8.2}] [expr {$y4 - 5.715}]
+rect metal3 [expr {$x4 + 5.5}] $out_bottom [expr {$x4 + 8.2}] [expr {$y4 - 5.715}]
 set out_x [expr {$x4 + 7.6}]
 set out_y -78.5
 rect metal3 [expr {$out_x - 0.6}] [expr {$out_y - 0.5}] [expr {$out_x + 0.6}] $out_bottom
+
+# vss shields in metal4 between an outer unit's bottom plate contact and the
+# top plate of the inner unit beside it
+# tied to the ring bars in the top row of dummies
+foreach {shield tie} {22.83 23.9  56.87 56.1} {
+    rect metal4 $shield [expr {$y4 - 6.0}] [expr {$shield + 0.3}] 0.6
+    rect metal4 [expr {min($shield, $tie - 0.35)}] -0.6 [expr {max($shield + 0.3, $tie + 0.35)}] 0.6
+    via via3 $tie 0 0.25 0.4
+}
 
 # top plates: metal4 stub into the gap beside the unit, via4 there, metal5 track
 # to a bus on that side. A via4 on the plate itself is refused across the subcell
@@ -170,8 +184,9 @@ for {set row 0} {$row < 4} {incr row} {
         set ty [expr {$y + [lindex $track_offset [lsearch -exact [lindex $tracks $row] $net]]}]
         set side [expr {[turned $i $j] ? 1 : -1}]
         set half [expr {[turned $i $j] ? "right" : "left"}]
-        rect metal4 [expr {$x + $side * 8.8}] [expr {$ty - 0.6}] [expr {$x + $side * 5.8}] [expr {$ty + 0.6}]
-        set vx [expr {$x + $side * 8.2}]
+        rect metal4 [expr {$x + $side * 8.57}] [expr {$ty - 0.6}] [expr {$x + $side * 7.3}] [expr {$ty + 0.6}]
+        rect metal4 [expr {$x + $side * 7.4}] [expr {$ty - 0.2}] [expr {$x + $side * 5.8}] [expr {$ty + 0.2}]
+        set vx [expr {$x + $side * 7.98}]
         via via4 $vx $ty 0.59 0.59
         if {![dict exists $inner $half:$net] || $side * ($vx - [dict get $inner $half:$net]) < 0} {
             dict set inner $half:$net $vx
