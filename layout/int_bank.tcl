@@ -5,11 +5,15 @@ file delete $top.mag
 # device cells, made before units change
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03]
 
-proc mos {type w l nf} {
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf viagl 100]
+proc mos {type w l nf {short 0}} {
+    set options {}
+    if {$short} {
+        set options {diffcov 25 viasrc 0 viadrn 0}
+    }
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf viagl 100 {*}$options]
     load $name
     set ring [property FIXED_BBOX]
-    return [dict create cell $name type $type w $w l $l nf $nf \
+    return [dict create cell $name type $type w $w l $l nf $nf short $short \
         ring_x [expr {[lindex $ring 2] * 0.005}] ring_y [expr {[lindex $ring 3] * 0.005}]]
 }
 
@@ -21,7 +25,9 @@ foreach {group w nf} {3 4 2  2 4 1  1 2 1  0 1 1} {
         [mos nfet_01v8 $w 0.5 $nf] [mos nfet_01v8 $w 0.15 $nf] \
         [mos nfet_01v8 0.5 0.15 1] [mos pfet_01v8 1 0.15 1]]
 }
-set reset [mos nfet_01v8 4 0.15 1]
+# the reset switch lies across the feedback, so its source and drain get short
+# contacts at the centre and no metal1 strips, which would couple IN to OUT
+set reset [mos nfet_01v8 4 0.15 1 1]
 
 load $top
 units microns
@@ -201,7 +207,8 @@ for {set row 0} {$row < 4} {incr row} {
     }
 }
 
-set top_line [dict create plate3 4.8 plate2 1.6 plate1 -1.6 plate0 -4.8]
+# lines joining the buses over the top dummies, the smallest group farthest from the first row
+set top_line [dict create plate3 -1.6 plate2 1.6 plate1 4.8 plate0 8.0]
 dict for {net ty} $top_line {
     set lx [dict get $bus_x left:$net]
     set rx [dict get $bus_x right:$net]
@@ -262,7 +269,12 @@ proc transistor {device x y nets lines} {
         set sx [expr {$x + ($k - $nf / 2.0) * $pitch}]
         set net [expr {$k % 2 ? $second : $first}]
         set target [dict get $lines $net]
-        set sy [expr {$target > $y ? $y + $w / 2.0 - 0.17 : $y - $w / 2.0 + 0.17}]
+        if {[dict get $device short]} {
+            set sy [expr {$target > $y ? $y + 0.3 : $y - 0.3}]
+            rect viali [expr {$sx - 0.085}] [expr {$sy - 0.085}] [expr {$sx + 0.085}] [expr {$sy + 0.085}]
+        } else {
+            set sy [expr {$target > $y ? $y + $w / 2.0 - 0.17 : $y - $w / 2.0 + 0.17}]
+        }
         via via1 $sx $sy 0.13 0.13
         drop $sx $sy $target
     }
