@@ -72,20 +72,14 @@ proc centre {i j} {
 }
 
 # groups about a common centroid, the fixed unit on IN
+# the group of eight fills the inner columns, because only the units there
+# need tracks that pass beside other units
 set pattern {
-    {plate2 plate3 plate2 plate3}
-    {plate3 plate1 plate3 IN}
-    {plate0 plate3 plate1 plate3}
-    {plate3 plate2 plate3 plate2}
+    {plate2 plate3 plate3 plate2}
+    {plate1 plate3 plate3 IN}
+    {plate0 plate3 plate3 plate1}
+    {plate2 plate3 plate3 plate2}
 }
-# metal5 tracks over each row, 3.2 um apart
-set tracks {
-    {plate2 plate3}
-    {plate3 plate1 IN}
-    {plate0 plate3 plate1}
-    {plate3 plate2}
-}
-set track_offset {3.2 0.0 -3.2}
 
 # the right half is turned half round, so the array is symmetric about its centre.
 # every top plate then leaves toward the nearer side, and no track crosses more
@@ -131,20 +125,24 @@ foreach i {0 5} {
     }
 }
 
-# bottom plates on OUT: joined down each column, then across the column gaps
-# in the last row, below its stubs
+# bottom plates on OUT: the inner columns joined down their centres, each outer
+# unit to the inner one beside it and the inner columns to each other in the
+# last row, all below the stubs. The outer columns have no links across the
+# row gaps, where the inner units' tracks run
 # narrow links, because metal3 beyond a top plate edge couples to that plate
-for {set i 1} {$i <= 4} {incr i} {
+foreach i {2 3} {
     for {set j 1} {$j < 4} {incr j} {
         lassign [centre $i $j] x y
         rect metal3 [expr {$x - 0.5}] [expr {$y - $pitch_y + 5.715}] [expr {$x + 0.5}] [expr {$y - 5.715}]
     }
 }
-lassign [centre 4 4] x4 y4
-for {set i 1} {$i < 4} {incr i} {
-    lassign [centre $i 4] x y
-    rect metal3 [expr {$x + 6.445}] [expr {$y - 3.7}] [expr {$x + $pitch_x - 6.445}] [expr {$y - 2.7}]
+for {set j 1} {$j <= 4} {incr j} {
+    foreach i [expr {$j == 4 ? {1 2 3} : {1 3}}] {
+        lassign [centre $i $j] x y
+        rect metal3 [expr {$x + 6.445}] [expr {$y - 3.7}] [expr {$x + $pitch_x - 6.445}] [expr {$y - 2.7}]
+    }
 }
+lassign [centre 4 4] x4 y4
 # OUT leaves under the corner of the last unit. Unrelated metal3 keeps 1.34 um
 # from a mimcap (capm.11), so the bar hangs from the bottom plate
 set out_bottom [expr {$y4 - 7.1}]
@@ -180,33 +178,6 @@ proc extend {name y} {
     }
 }
 
-for {set row 0} {$row < 4} {incr row} {
-    set j [expr {$row + 1}]
-    set inner [dict create]
-    for {set column 0} {$column < 4} {incr column} {
-        set i [expr {$column + 1}]
-        lassign [centre $i $j] x y
-        set net [lindex $pattern $row $column]
-        set ty [expr {$y + [lindex $track_offset [lsearch -exact [lindex $tracks $row] $net]]}]
-        set side [expr {[turned $i $j] ? 1 : -1}]
-        set half [expr {[turned $i $j] ? "right" : "left"}]
-        rect metal4 [expr {$x + $side * 8.57}] [expr {$ty - 0.6}] [expr {$x + $side * 7.3}] [expr {$ty + 0.6}]
-        rect metal4 [expr {$x + $side * 7.4}] [expr {$ty - 0.2}] [expr {$x + $side * 5.8}] [expr {$ty + 0.2}]
-        set vx [expr {$x + $side * 7.98}]
-        via via4 $vx $ty 0.59 0.59
-        if {![dict exists $inner $half:$net] || $side * ($vx - [dict get $inner $half:$net]) < 0} {
-            dict set inner $half:$net $vx
-        }
-    }
-    dict for {name vx} $inner {
-        set bx [dict get $bus_x $name]
-        set ty [expr {-$j * $pitch_y + [lindex $track_offset [lsearch -exact [lindex $tracks $row] [lindex [split $name :] 1]]]}]
-        rect metal5 [expr {min($vx, $bx) - 0.8}] [expr {$ty - 0.8}] [expr {max($vx, $bx) + 0.8}] [expr {$ty + 0.8}]
-        via via4 $bx $ty 0.59 0.59
-        extend $name $ty
-    }
-}
-
 # lines joining the buses over the top dummies, the smallest group farthest from the first row
 set top_line [dict create plate3 -1.6 plate2 1.6 plate1 4.8 plate0 8.0]
 dict for {net ty} $top_line {
@@ -217,6 +188,60 @@ dict for {net ty} $top_line {
     via via4 $rx $ty 0.59 0.59
     extend left:$net $ty
     extend right:$net $ty
+}
+
+# an inner unit joins the unit above it in metal4 when both are on one net, and
+# the first row goes up its column gap to the top lines, so no track passes
+# another unit. Any other inner unit goes up its column gap and out along the
+# row gap above, both over vss metal4
+for {set row 0} {$row < 4} {incr row} {
+    set j [expr {$row + 1}]
+    for {set column 0} {$column < 4} {incr column} {
+        set i [expr {$column + 1}]
+        lassign [centre $i $j] x y
+        set net [lindex $pattern $row $column]
+        set side [expr {[turned $i $j] ? 1 : -1}]
+        set half [expr {[turned $i $j] ? "right" : "left"}]
+        set inner [expr {$column == 1 || $column == 2}]
+        if {$inner && $row > 0 && [lindex $pattern [expr {$row - 1}] $column] eq $net} {
+            # away from the OUT link at the column centre
+            set jx [expr {$x + $side * 4.0}]
+            rect metal4 [expr {$jx - 0.2}] [expr {$y + 5.0}] [expr {$jx + 0.2}] [expr {$y + $pitch_y - 5.0}]
+            continue
+        }
+        set up [expr {$inner && $row == 0 && [dict exists $top_line $net]}]
+        if {$up} {
+            set ty [expr {$y + 4.4}]
+        } elseif {$inner} {
+            set ty [expr {$y + 3.2}]
+        } else {
+            set ty $y
+        }
+        rect metal4 [expr {$x + $side * 8.57}] [expr {$ty - 0.6}] [expr {$x + $side * 7.3}] [expr {$ty + 0.6}]
+        rect metal4 [expr {$x + $side * 7.4}] [expr {$ty - 0.2}] [expr {$x + $side * 5.8}] [expr {$ty + 0.2}]
+        set vx [expr {$x + $side * 7.98}]
+        via via4 $vx $ty 0.59 0.59
+        if {$up} {
+            rect metal5 [expr {$vx - 0.8}] [expr {$ty - 0.8}] [expr {$vx + 0.8}] [expr {[dict get $top_line $net] + 0.8}]
+            continue
+        }
+
+        if {$inner} {
+            set gap_y [expr {$y + $pitch_y / 2}]
+            rect metal5 [expr {$vx - 0.8}] [expr {$ty - 0.8}] [expr {$vx + 0.8}] [expr {$gap_y + 0.8}]
+            set ty $gap_y
+            # large metal4 keeps 0.4 um from the top plate and from the contact strips
+            set near [expr {$x + $side * 6.45}]
+            set outer [expr {$side < 0 ? 9.0 : 71.0}]
+            set shield [expr {$side < 0 ? 22.83 : 57.17}]
+            rect metal4 [expr {min($near, $outer)}] [expr {$y + 6.06}] [expr {max($near, $outer)}] [expr {$y + 7.94}]
+            rect metal4 [expr {min($near, $shield)}] [expr {$y + 4.2}] [expr {max($near, $shield)}] [expr {$y + 6.06}]
+        }
+        set bx [dict get $bus_x $half:$net]
+        rect metal5 [expr {min($vx, $bx) - 0.8}] [expr {$ty - 0.8}] [expr {max($vx, $bx) + 0.8}] [expr {$ty + 0.8}]
+        via via4 $bx $ty 0.59 0.59
+        extend $half:$net $ty
+    }
 }
 
 # switch bands
