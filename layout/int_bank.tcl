@@ -72,8 +72,8 @@ proc centre {i j} {
 }
 
 # groups about a common centroid, the fixed unit on IN
-# the group of eight fills the inner columns, because only the units there
-# need tracks that pass beside other units
+# the group of eight fills the inner columns, so their units can be joined down
+# each column and no track has to pass another unit
 set pattern {
     {plate2 plate3 plate3 plate2}
     {plate1 plate3 plate3 IN}
@@ -81,9 +81,8 @@ set pattern {
     {plate2 plate3 plate3 plate2}
 }
 
-# the right half is turned half round, so the array is symmetric about its centre.
-# every top plate then leaves toward the nearer side, and no track crosses more
-# than one bottom plate contact on its way out
+# the right half is turned half round, so the array is symmetric about its centre
+# and every top plate leaves toward the nearer side
 proc turned {i j} {
     expr {($i == 3 || $i == 4) && $j >= 1 && $j <= 4}
 }
@@ -126,22 +125,25 @@ foreach i {0 5} {
 }
 
 # bottom plates on OUT: the inner columns joined down their centres, each outer
-# unit to the inner one beside it and the inner columns to each other in the
-# last row, all below the stubs. The outer columns have no links across the
-# row gaps, where the inner units' tracks run
-# narrow links, because metal3 beyond a top plate edge couples to that plate
+# unit to the inner one beside it, and the two inner columns in the last row.
+# Links are narrow, because metal3 beyond a top plate edge couples to that
+# plate, and those across the column gaps stay below the stubs
 foreach i {2 3} {
     for {set j 1} {$j < 4} {incr j} {
         lassign [centre $i $j] x y
         rect metal3 [expr {$x - 0.5}] [expr {$y - $pitch_y + 5.715}] [expr {$x + 0.5}] [expr {$y - 5.715}]
     }
 }
-for {set j 1} {$j <= 4} {incr j} {
-    foreach i [expr {$j == 4 ? {1 2 3} : {1 3}}] {
-        lassign [centre $i $j] x y
-        rect metal3 [expr {$x + 6.445}] [expr {$y - 3.7}] [expr {$x + $pitch_x - 6.445}] [expr {$y - 2.7}]
-    }
+proc across {i j} {
+    global pitch_x
+    lassign [centre $i $j] x y
+    rect metal3 [expr {$x + 6.445}] [expr {$y - 3.7}] [expr {$x + $pitch_x - 6.445}] [expr {$y - 2.7}]
 }
+for {set j 1} {$j <= 4} {incr j} {
+    across 1 $j
+    across 3 $j
+}
+across 2 4
 lassign [centre 4 4] x4 y4
 # OUT leaves under the corner of the last unit. Unrelated metal3 keeps 1.34 um
 # from a mimcap (capm.11), so the bar hangs from the bottom plate
