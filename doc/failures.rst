@@ -42,6 +42,9 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - int_bank_wiring
      - int_bank layout
      - extraction of the drawn bank
+   * - int_bank_feedback_coupling
+     - int_bank layout
+     - gains at ff_hot on the extracted bank
    * - ctia_ota_dummy_gate
      - ctia_ota layout
      - lvs of the drawn ota
