@@ -2,7 +2,7 @@ Integration bank: wiring in parallel with the feedback
 =====================================================
 
 Every coupling from IN or a top plate net to OUT lies in parallel with the
-feedback units of the CTIA: IN to OUT adds to every code, and a plate to OUT
+feedback units of the CTIA. IN to OUT adds to every code, and a plate to OUT
 adds whenever its group is selected, because the plate then sits at IN. With
 the first drawn bank, slope_match failed in ``signoff run
 signoff/readout.toml`` of commit 3a0888c with 1.134 % at ff_hot sample 6 (codes 0 to
