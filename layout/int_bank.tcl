@@ -5,11 +5,15 @@ file delete $top.mag
 # device cells, made before units change
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03]
 
-proc mos {type w l nf} {
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf viagl 100]
+proc mos {type w l nf {short 0}} {
+    set options {}
+    if {$short} {
+        set options {diffcov 25 viasrc 0 viadrn 0}
+    }
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf viagl 100 {*}$options]
     load $name
     set ring [property FIXED_BBOX]
-    return [dict create cell $name type $type w $w l $l nf $nf \
+    return [dict create cell $name type $type w $w l $l nf $nf short $short \
         ring_x [expr {[lindex $ring 2] * 0.005}] ring_y [expr {[lindex $ring 3] * 0.005}]]
 }
 
@@ -21,7 +25,9 @@ foreach {group w nf} {3 4 2  2 4 1  1 2 1  0 1 1} {
         [mos nfet_01v8 $w 0.5 $nf] [mos nfet_01v8 $w 0.15 $nf] \
         [mos nfet_01v8 0.5 0.15 1] [mos pfet_01v8 1 0.15 1]]
 }
-set reset [mos nfet_01v8 4 0.15 1]
+# the reset switch lies across the feedback, so its source and drain get short
+# contacts at the centre and no metal1 strips, which would couple IN to OUT
+set reset [mos nfet_01v8 4 0.15 1 1]
 
 load $top
 units microns
@@ -66,24 +72,17 @@ proc centre {i j} {
 }
 
 # groups about a common centroid, the fixed unit on IN
+# the group of eight fills the inner columns, so their units can be joined down
+# each column and no track has to pass another unit
 set pattern {
-    {plate2 plate3 plate2 plate3}
-    {plate3 plate1 plate3 IN}
-    {plate0 plate3 plate1 plate3}
-    {plate3 plate2 plate3 plate2}
+    {plate2 plate3 plate3 plate2}
+    {plate1 plate3 plate3 IN}
+    {plate0 plate3 plate3 plate1}
+    {plate2 plate3 plate3 plate2}
 }
-# metal5 tracks over each row, 3.2 um apart
-set tracks {
-    {plate2 plate3}
-    {plate3 plate1 IN}
-    {plate0 plate3 plate1}
-    {plate3 plate2}
-}
-set track_offset {3.2 0.0 -3.2}
 
-# the right half is turned half round, so the array is symmetric about its centre.
-# every top plate then leaves toward the nearer side, and no track crosses more
-# than one bottom plate contact on its way out
+# the right half is turned half round, so the array is symmetric about its centre
+# and every top plate leaves toward the nearer side
 proc turned {i j} {
     expr {($i == 3 || $i == 4) && $j >= 1 && $j <= 4}
 }
@@ -125,22 +124,43 @@ foreach i {0 5} {
     }
 }
 
-# bottom plates on OUT: joined down each column, then along the gap under the last row
-# narrow links, because each widens the plate under a top plate edge
-for {set i 1} {$i <= 4} {incr i} {
+# bottom plates on OUT: the inner columns joined down their centres, each outer
+# unit to the inner one beside it, and the two inner columns in the last row.
+# Links are narrow, because metal3 beyond a top plate edge couples to that
+# plate, and those across the column gaps stay below the stubs
+foreach i {2 3} {
     for {set j 1} {$j < 4} {incr j} {
         lassign [centre $i $j] x y
         rect metal3 [expr {$x - 0.5}] [expr {$y - $pitch_y + 5.715}] [expr {$x + 0.5}] [expr {$y - 5.715}]
     }
 }
-lassign [centre 1 4] x1 y4
+proc across {i j} {
+    global pitch_x
+    lassign [centre $i $j] x y
+    rect metal3 [expr {$x + 6.445}] [expr {$y - 3.7}] [expr {$x + $pitch_x - 6.445}] [expr {$y - 2.7}]
+}
+for {set j 1} {$j <= 4} {incr j} {
+    across 1 $j
+    across 3 $j
+}
+across 2 4
 lassign [centre 4 4] x4 y4
-# unrelated metal3 keeps 1.34 um from a mimcap (capm.11), which sets these edges
+# OUT leaves under the corner of the last unit. Unrelated metal3 keeps 1.34 um
+# from a mimcap (capm.11), so the bar hangs from the bottom plate
 set out_bottom [expr {$y4 - 7.1}]
-rect metal3 [expr {$x1 - 6.445}] $out_bottom [expr {$x4 + 8.2}] [expr {$y4 - 5.715}]
+rect metal3 [expr {$x4 + 5.5}] $out_bottom [expr {$x4 + 8.2}] [expr {$y4 - 5.715}]
 set out_x [expr {$x4 + 7.6}]
 set out_y -78.5
 rect metal3 [expr {$out_x - 0.6}] [expr {$out_y - 0.5}] [expr {$out_x + 0.6}] $out_bottom
+
+# vss shields in metal4 between an outer unit's bottom plate contact and the
+# top plate of the inner unit beside it
+# tied to the ring bars in the top row of dummies
+foreach {shield tie} {22.83 23.9  56.87 56.1} {
+    rect metal4 $shield [expr {$y4 - 6.0}] [expr {$shield + 0.3}] 0.6
+    rect metal4 [expr {min($shield, $tie - 0.35)}] -0.6 [expr {max($shield + 0.3, $tie + 0.35)}] 0.6
+    via via3 $tie 0 0.25 0.4
+}
 
 # top plates: metal4 stub into the gap beside the unit, via4 there, metal5 track
 # to a bus on that side. A via4 on the plate itself is refused across the subcell
@@ -160,33 +180,8 @@ proc extend {name y} {
     }
 }
 
-for {set row 0} {$row < 4} {incr row} {
-    set j [expr {$row + 1}]
-    set inner [dict create]
-    for {set column 0} {$column < 4} {incr column} {
-        set i [expr {$column + 1}]
-        lassign [centre $i $j] x y
-        set net [lindex $pattern $row $column]
-        set ty [expr {$y + [lindex $track_offset [lsearch -exact [lindex $tracks $row] $net]]}]
-        set side [expr {[turned $i $j] ? 1 : -1}]
-        set half [expr {[turned $i $j] ? "right" : "left"}]
-        rect metal4 [expr {$x + $side * 8.8}] [expr {$ty - 0.6}] [expr {$x + $side * 5.8}] [expr {$ty + 0.6}]
-        set vx [expr {$x + $side * 8.2}]
-        via via4 $vx $ty 0.59 0.59
-        if {![dict exists $inner $half:$net] || $side * ($vx - [dict get $inner $half:$net]) < 0} {
-            dict set inner $half:$net $vx
-        }
-    }
-    dict for {name vx} $inner {
-        set bx [dict get $bus_x $name]
-        set ty [expr {-$j * $pitch_y + [lindex $track_offset [lsearch -exact [lindex $tracks $row] [lindex [split $name :] 1]]]}]
-        rect metal5 [expr {min($vx, $bx) - 0.8}] [expr {$ty - 0.8}] [expr {max($vx, $bx) + 0.8}] [expr {$ty + 0.8}]
-        via via4 $bx $ty 0.59 0.59
-        extend $name $ty
-    }
-}
-
-set top_line [dict create plate3 4.8 plate2 1.6 plate1 -1.6 plate0 -4.8]
+# lines joining the buses over the top dummies, the smallest group farthest from the first row
+set top_line [dict create plate3 -1.6 plate2 1.6 plate1 4.8 plate0 8.0]
 dict for {net ty} $top_line {
     set lx [dict get $bus_x left:$net]
     set rx [dict get $bus_x right:$net]
@@ -195,6 +190,60 @@ dict for {net ty} $top_line {
     via via4 $rx $ty 0.59 0.59
     extend left:$net $ty
     extend right:$net $ty
+}
+
+# an inner unit joins the unit above it in metal4 when both are on one net, and
+# the first row goes up its column gap to the top lines, so no track passes
+# another unit. Any other inner unit goes up its column gap and out along the
+# row gap above, both over vss metal4
+for {set row 0} {$row < 4} {incr row} {
+    set j [expr {$row + 1}]
+    for {set column 0} {$column < 4} {incr column} {
+        set i [expr {$column + 1}]
+        lassign [centre $i $j] x y
+        set net [lindex $pattern $row $column]
+        set side [expr {[turned $i $j] ? 1 : -1}]
+        set half [expr {[turned $i $j] ? "right" : "left"}]
+        set inner [expr {$column == 1 || $column == 2}]
+        if {$inner && $row > 0 && [lindex $pattern [expr {$row - 1}] $column] eq $net} {
+            # away from the OUT link at the column centre
+            set jx [expr {$x + $side * 4.0}]
+            rect metal4 [expr {$jx - 0.2}] [expr {$y + 5.0}] [expr {$jx + 0.2}] [expr {$y + $pitch_y - 5.0}]
+            continue
+        }
+        set up [expr {$inner && $row == 0 && [dict exists $top_line $net]}]
+        if {$up} {
+            set ty [expr {$y + 4.4}]
+        } elseif {$inner} {
+            set ty [expr {$y + 3.2}]
+        } else {
+            set ty $y
+        }
+        rect metal4 [expr {$x + $side * 8.57}] [expr {$ty - 0.6}] [expr {$x + $side * 7.3}] [expr {$ty + 0.6}]
+        rect metal4 [expr {$x + $side * 7.4}] [expr {$ty - 0.2}] [expr {$x + $side * 5.8}] [expr {$ty + 0.2}]
+        set vx [expr {$x + $side * 7.98}]
+        via via4 $vx $ty 0.59 0.59
+        if {$up} {
+            rect metal5 [expr {$vx - 0.8}] [expr {$ty - 0.8}] [expr {$vx + 0.8}] [expr {[dict get $top_line $net] + 0.8}]
+            continue
+        }
+
+        if {$inner} {
+            set gap_y [expr {$y + $pitch_y / 2}]
+            rect metal5 [expr {$vx - 0.8}] [expr {$ty - 0.8}] [expr {$vx + 0.8}] [expr {$gap_y + 0.8}]
+            set ty $gap_y
+            # large metal4 keeps 0.4 um from the top plate and from the contact strips
+            set near [expr {$x + $side * 6.45}]
+            set outer [expr {$side < 0 ? 9.0 : 71.0}]
+            set shield [expr {$side < 0 ? 22.83 : 57.17}]
+            rect metal4 [expr {min($near, $outer)}] [expr {$y + 6.06}] [expr {max($near, $outer)}] [expr {$y + 7.94}]
+            rect metal4 [expr {min($near, $shield)}] [expr {$y + 4.2}] [expr {max($near, $shield)}] [expr {$y + 6.06}]
+        }
+        set bx [dict get $bus_x $half:$net]
+        rect metal5 [expr {min($vx, $bx) - 0.8}] [expr {$ty - 0.8}] [expr {max($vx, $bx) + 0.8}] [expr {$ty + 0.8}]
+        via via4 $bx $ty 0.59 0.59
+        extend $half:$net $ty
+    }
 }
 
 # switch bands
@@ -247,7 +296,12 @@ proc transistor {device x y nets lines} {
         set sx [expr {$x + ($k - $nf / 2.0) * $pitch}]
         set net [expr {$k % 2 ? $second : $first}]
         set target [dict get $lines $net]
-        set sy [expr {$target > $y ? $y + $w / 2.0 - 0.17 : $y - $w / 2.0 + 0.17}]
+        if {[dict get $device short]} {
+            set sy [expr {$target > $y ? $y + 0.3 : $y - 0.3}]
+            rect viali [expr {$sx - 0.085}] [expr {$sy - 0.085}] [expr {$sx + 0.085}] [expr {$sy + 0.085}]
+        } else {
+            set sy [expr {$target > $y ? $y + $w / 2.0 - 0.17 : $y - $w / 2.0 + 0.17}]
+        }
         via via1 $sx $sy 0.13 0.13
         drop $sx $sy $target
     }
