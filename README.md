@@ -2,14 +2,14 @@
 
 A low-noise photocurrent readout channel for a SKY130 microcontroller. It reads an external InGaAs photodiode through a pad, integrates its current on a capacitive transimpedance amplifier (CTIA), amplifies the change by 1, 2 or 4 in a switched-capacitor stage that also holds it, and drives the held voltage into the 5 pF sampling capacitor of the on-chip ADC. It runs from one 1.71 to 1.89 V supply on sky130 1.8 V devices and cap_mim_m3_1 capacitors, and a SystemVerilog sequencer runs reset, integration and sampling.
 
-The CTIA integrates on 1 to 16 units of 0.25 pF. The units that a gain code leaves out of the feedback path are switched onto the CTIA output as load, so the amplifier's noise bandwidth narrows as its gain rises. This is what lets the highest gain reach its noise limit. The CTIA and gain-stage arrangement descends from the interface CTIA and sensitivity-adjustment stage of Lee, Park, Lee and Kim, "Design of a Prototype 64-Channel ROIC for SWIR Imaging Sensor Applications", Section II (Circuit Implementation).
+The CTIA integrates on 1 to 16 units of 0.25 pF. The units that a gain code leaves out of the feedback path are switched onto the CTIA output as load, so the amplifier's noise bandwidth narrows as its gain rises. ctia_ota also carries 12 pF of MIM at its output at every code, which sets most of that bandwidth, so the switched units now lower the read noise at the highest gain by about 4 % (table below). The CTIA and gain-stage arrangement descends from the interface CTIA and sensitivity-adjustment stage of Lee, Park, Lee and Kim, "Design of a Prototype 64-Channel ROIC for SWIR Imaging Sensor Applications", Section II (Circuit Implementation).
 
 ```
  detector  pad            CTIA                     gain stage, S/H            driver             ADC
   1 pF ---[]--- IN --+--|-\ ctia_ota    Cs 4/8/16 u  |-\ gain_ota   Cin 4 u  |-\ drv_ota
-                     |  |  >----+-------||-----+----|  >----+-----||----+---|  >----+--- OUT -- 5 pF
+                     |  |  >----+-------||-----+----|  >----+-----||----+---|  >----+--- OUT --/ -- 5 pF
           VREF ------)--|+/     |  int_bank    |    |+/     | Cfb 4 u  |   |+/     | Cf 4 u
-                     |          |              |   VREFS    |          |  VREF     |
+                     |        12 pF            |   VREFS    |          |  VREF     |
                      +--N u ----+              +---||-------+          +---||------+
                         16-N u on the output as load
  IBIAS -- bias -- 5 uA into each OTA
@@ -18,34 +18,74 @@ The CTIA integrates on 1 to 16 units of 0.25 pF. The units that a gain code leav
 
 ## Results
 
-Worst figure over the corners tt, ss_cold, ss_hot and ff_hot, and over the mismatch samples where a row has them, from spec/table.md of `.ci/run` on a clean clone of commit 47f9095 (2026-12-22; the run of commit 508a17b gave the same figures). Every figure is from the schematic with estimated wire loads; no block is drawn yet. Read noise is an estimate from .noise, since ngspice has no periodic noise analysis.
+Worst figure over the corners tt, ss_cold, ss_hot, ff_hot and ff_hot_low, and over the mismatch samples where a row has them, from spec/values.csv of `.ci/run` on a clean clone of commit bad5b52 (2026-12-23). ctia_ota and int_bank are drawn and every bench simulates their extracted netlists; bias, gain_ota, gain_net, drv_ota and drv_net are schematics with estimated wire loads (signoff words every such verdict "on the schematic"). Read noise is an estimate from .noise in the two sampling states, since ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| read_noise, 0.25 pF and 4x | at most 400 e- | 381.8 e- | ss_hot |
-| read_noise_stretch | at most 250 e- | 381.8 e-, missed (stretch, gates nothing) | ss_hot |
-| inl, 0.8 V at 0.25 pF and 1x | at most 0.2 %FS | 0.038 %FS | ss_hot |
-| slope_match, 16 codes, 10 samples | at most 1 % | 0.257 % | tt, sample 5 |
-| stage_gain_match, 1x 2x 4x, 10 samples | at most 1 % | 0.261 % | ss_hot, sample 10 |
-| bias_error, 3 sigma of 30 samples | within 15 mV | -4.69 mV | ff_hot |
-| settle, 0.8 V into 5 pF to 1 mV | at most 250 ns | 191.5 ns | ss_hot |
-| power | at most 1.4 mW | 0.650 mW | tt |
-| function_tt, against 0.25 pF | within 2 % | -0.81 % | tt |
-| function_corners, against a kit unit | within 2 % | -1.05 % | ss_hot |
-| ctia_stable, 112 states | at least 60 deg | 70.0 deg | ff_hot |
-| gain_stable | at least 60 deg | 67.2 deg | ff_hot |
-| driver_stable | at least 60 deg | 64.0 deg | ff_hot |
+| read_noise, 0.25 pF and 4x | at most 400 e- | 352.9 e- | ff_hot_low |
+| read_noise_stretch | at most 250 e- | 352.9 e-, missed (stretch, gates nothing) | ff_hot_low |
+| inl, 0.8 V at 0.25 pF and 1x | at most 0.2 %FS | 0.033 %FS | ss_hot |
+| slope_match, 16 codes, 10 samples | at most 1 % | 0.835 % | ff_hot, sample 6 |
+| stage_gain_match, held 1x 2x 4x, 10 samples | at most 1 % | 0.453 % | ss_hot, sample 7 |
+| bias_error, 3 sigma of 30 samples | within 15 mV | -5.29 mV | ff_hot |
+| settle, 0.8 V into 5 pF to 1 mV, with the ADC kicks | at most 250 ns | 203.7 ns | ff_hot_low |
+| power | at most 1.4 mW | 0.917 mW | tt |
+| function_tt, against 0.25 pF | within 2 % | -1.005 % | tt |
+| function_corners, against a kit unit | within 2 % | -1.357 % | ff_hot_low |
+| ctia_stable, 112 states | at least 60 deg | 68.5 deg | ff_hot |
+| gain_stable | at least 60 deg | 71.3 deg | ff_hot |
+| driver_stable | at least 60 deg | 69.1 deg | ff_hot |
 | logic_tests | 0 failures | 0 | Icarus |
 | logic_reset | 0 unknowns | 0 | Icarus |
+| ctia_ota_stable (signoff/core.toml) | at least 60 deg | 68.5 deg | ff_hot |
+| int_bank_match (signoff/core.toml), 10 samples | at most 1 % | 0.465 % | tt, sample 6 |
 | model_agreement, logic_setup, logic_hold, logic_routed | | not measured, listed in signoff/pending | |
 
-The last line of that run was `SIGNOFF OPEN`: every open item is in signoff/pending, and nothing is signed off. The logic bench checks the sequencer on its own (frame phases, the synchroniser and shadow register, VALID and reset). The bench around the model, the model itself, the OpenROAD flow and the layout of ctia_ota and int_bank are not built yet.
+The last lines of that run were `SIGNOFF OPEN core` and `SIGNOFF OPEN readout`: every open item is in signoff/pending, and nothing is signed off. signoff/core.toml passes drc, lvs and pex on both drawn blocks. Its planted fault bank_units_exchanged is not caught and is listed, because an exchange of two identical units between groups leaves the netlist unchanged. The model, the bench around it, the OpenROAD flow and the datasheet are not built yet.
 
-The unused units' load on the CTIA output is worth little in this first cut. At tt the read noise is 339.4 e- with them and 356.3 e- with them disconnected, and the reset kT/C reported beside it is 923.5 e- (`signoff sim signoff/readout.toml noise --corner tt` at commit 508a17b). The gain stage's 16 Cs units always load the CTIA output as well, so the bank adds at most 3.75 pF to the 4 pF that is there at every code.
+Read noise by corner and the breakdown by block, from the noise bench of the same run:
 
-The frame bench runs the whole channel under readout_ctrl in d_cosim: supply and references ramp together over 10 us, RST_N is released at 20 us, three blank frames pass, then a full-scale frame (10 nA, code 0, 1x), a dark frame, a dark frame at code 3 and 4x, and a lit frame there (6.25 nA). The output is held at VALID's falling edge. Each lit frame's held output is referred to the dark frame at the same code and gain, so the SMP pedestal (about 1 mV at 1x and 4 mV at 4x at tt, from the scratch transient in doc/failures/gain_net_sample_charge.rst) counts as offset, not gain. carry_pct is what the dark frame keeps of the full-scale one: 0.03 % at tt in `make` at commit 47f9095, where the held outputs were 0.4594 V blank, 1.2563 V full scale and 0.4596 V dark. doc/frame.png is drawn from that run.
+| Corner | read_noise_e | read_noise_bare_e (unused units disconnected) | reset_noise_e (excluded) |
+|---|---|---|---|
+| tt | 296.4 | 310.0 | 694.1 |
+| ss_cold | 265.2 | 276.1 | 611.9 |
+| ss_hot | 339.3 | 353.7 | 771.4 |
+| ff_hot | 333.2 | 348.1 | 757.7 |
+| ff_hot_low | 352.9 | 367.0 | 753.0 |
+
+| Block at ff_hot_low | e- rms |
+|---|---|
+| CTIA input pair | 140.6 |
+| CTIA sinks | 193.5 |
+| rest of ctia_ota | 106.2 |
+| int_bank | 54.1 |
+| gain stage | 166.0 |
+| driver | 132.2 |
+| bias | 27.9 |
+| pad | 85.2 |
+
+The frame bench runs the whole channel under readout_ctrl in d_cosim: supply and references ramp together over 10 us, RST_N is released at 20 us, three blank frames pass, then a dark frame, a full-scale frame (10 nA, code 0, 1x), a dark frame, a dark and a lit frame at code 0 and 4x (2.5 nA), and a dark and a lit frame at code 3 and 4x (6.25 nA). The ADC is a kit transmission gate driven from VALID and 5 pF, precharged between samples to the end of the range away from the next held output, so OUT takes the kick of every sample. The output is held at VALID's falling edge, and each lit frame is referred to the dark frame at the same code and gain. At tt in that run the held outputs were 0.4613 V for the last blank frame, 0.4614 V dark and 1.2560 V at full scale; carry_pct (the second dark frame against the first, in percent of full scale) was 0.058 %, and drift_mv (the last blank frame against the first valid dark frame) was -0.012 mV. doc/frame.png is drawn from that run.
 
 ![frame bench at tt](doc/frame.png)
+
+## Layout
+
+| Block | Area | Drawn by |
+|---|---|---|
+| int_bank | 12,229 um^2 | layout/int_bank.tcl: sixteen 0.25 pF units in a 4 x 4 array inside a dummy ring, the 8-unit group in the two inner columns and the groups of 1, 1, 2 and 4 about the same centroid, bottom plates on OUT, plate switches and select inverters beside the array |
+| ctia_ota | 72,586 um^2 | layout/ctia_ota.tcl: input pair, sinks and sources each interdigitated about one centroid with dummies, guard rings, the 12 pF load as twelve 1 pF units |
+
+Areas are from the same run. The scripts use Magic's device generators for the kit devices and draw the wires themselves. doc/int_bank.png and doc/ctia_ota.png are generated by doc/plot_layout.py from the built GDS.
+
+![int_bank](doc/int_bank.png)
+
+![ctia_ota](doc/ctia_ota.png)
+
+Both blocks are signed off on the project's own extraction (`extracted` in signoff/core.toml and signoff/readout.toml), which signoff checks against the schematic and against Magic's total capacitance. layout/pex_netlist.tcl takes Magic's flat netlist and removes, once for each MIM device, the plate-to-plate coupling that Magic gives a lone kit unit (11.4 fF for a 0.25 pF unit, 43.5 fF for a 1 pF unit), because the sky130A extraction counts the top-plate contact over the bottom plate as wiring beside a model that already holds the whole unit. On Magic's netlist as it stands, slope_match read 6.25 % at tt. Every other wiring capacitance is kept, and devices and inner nets take their schematic names so that the benches can probe them. doc/failures/int_bank_mim_extraction.rst has the details.
+
+## Crossings
+
+`make crossings` runs every analog bench once, on the nominal sample, at the four crossings of the specification's ranges that the locked corners leave out (ss, -40 C, 1.71 V, passives low; ff, -40 C, 1.89 V, passives low; tt, 85 C, 1.71 V, passives high; tt, -40 C, 1.89 V, passives low), outside CI. doc/crossings.rst is written by it and records the run of commit b8900a5, where every row held at every corner was met; the worst read noise there was 346 e- at tt, 85 C, 1.71 V. That commit is the one before the bank's wiring was changed to lower its coupling into the feedback.
 
 ## Pins
 
@@ -76,32 +116,37 @@ readout_ctrl takes clk (10 MHz), rst_n (asserted asynchronously, released on the
 
 ## Bench CPU time
 
-CPU seconds of one run at tt, from `/usr/bin/time signoff sim signoff/readout.toml BENCH --corner tt --samples 0` at commit 508a17b, each including about 1 s of signoff's own start-up. CI runs every bench at four corners, offset with 30 mismatch samples and gains with 10 at each corner. The whole `.ci/run` of commit 47f9095 took 4 min 19 s of wall time and 30 min 41 s of CPU on 8 cores, against the 30 minutes of wall time that CI aims at.
+CPU seconds of one run at tt, from `/usr/bin/time signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` on a clean clone of commit 3a0888c with the layouts built, each including about 1 s of signoff's own start-up. The benches have not changed since. The whole `.ci/run` of commit bad5b52 took 13 min 49 s of wall time and 89 min of CPU on 8 cores, against the 30 minutes of wall time that CI aims at.
 
-| Bench | CPU at tt | Runs in CI |
-|---|---|---|
-| frame | 80 s | 4 |
-| ctia_loop | 76 s | 4 |
-| gains | 19 s | 40 |
-| gain_loop | 6.2 s | 4 |
-| offset | 5.7 s | 120 |
-| noise | 4.5 s | 4 |
-| settle | 4.1 s | 4 |
-| inl | 3.4 s | 4 |
-| driver_loop | 2.7 s | 4 |
-| logic | 1.4 s | 1, and once more under its planted fault |
+| Bench | Configuration | CPU at tt | Runs in CI |
+|---|---|---|---|
+| frame | readout | 185 s | 5 |
+| ctia_loop | readout | 150 s | 5 |
+| core_loop | core | 94 s | 5 |
+| gains | readout | 49 s | 40 |
+| noise | readout | 26 s | 5 |
+| bank | core | 17 s | 10, and 10 more under the seven-unit fault |
+| gain_loop | readout | 15 s | 5, and 5 more under its planted fault |
+| inl | readout | 8.6 s | 5 |
+| offset | readout | 7.9 s | 120 |
+| settle | readout | 4.7 s | 5 |
+| driver_loop | readout | 3.6 s | 5 |
+| logic | readout | 1.3 s | 1, and once more under its planted fault |
 
 ## Layout of the project
 
-cells/ holds one block a file (leaves bias, ctia_ota, int_bank, gain_ota, gain_net, drv_ota and drv_net, which signoff lists as cells, and the parents ctia, gain_stage, driver and channel), benches/ the ngspice decks with their Tcl post-processing and benches/lib/measure.tcl, rtl/ the sequencer, tests/ the unit tests, the logic testbenches and the planted faults, signoff/ the configuration, the locked limits and the pending list, and doc/ the review table (doc/design_review.rst) and one note for each design failure met (doc/failures/, indexed in doc/failures.rst).
+cells/ holds one block a file (leaves bias, ctia_ota, int_bank, gain_ota, gain_net, drv_ota and drv_net, which signoff lists as cells, and the parents ctia, gain_stage, driver and channel), layout/ the Magic scripts of the drawn blocks and the extraction, benches/ the ngspice decks with their Tcl post-processing and benches/lib/measure.tcl, rtl/ the sequencer, tests/ the unit tests, the logic testbenches and the planted faults, signoff/ the two configurations (readout.toml of kind models, core.toml of kind analog), the locked limits and the pending list, crossings/ the configuration and script of the crossings, and doc/ the review table (doc/design_review.rst), the crossings record and one note for each design failure met (doc/failures/, indexed in doc/failures.rst).
 
 ## Commands
 
 | Command | Does |
 |---|---|
-| `make` | builds the sequencer and runs the whole channel at the typical corner under it (the frame bench), then prints the held outputs |
-| `make test` | unit tests of the measurement code, sequencer lint, then `signoff run signoff/readout.toml` |
+| `make` | builds the sequencer and the layouts and runs the whole channel at the typical corner under it (the frame bench), then prints the held outputs |
+| `make layout` | draws int_bank and ctia_ota in Magic, checks their DRC and writes their extracted netlists into build/layout |
+| `make test` | unit tests of the measurement and extraction code, sequencer lint, the layouts, then `signoff run` on every configuration in signoff/ |
+| `make crossings` | every analog bench at the four crossings, written to doc/crossings.rst (outside CI) |
 | `tclsh doc/plot_frame.tcl build/signoff/readout.sim.frame/spec/frame/tt/frame_wave.dat` | redraws doc/frame.png from the last frame run |
+| `$PYTHON_EXE doc/plot_layout.py build/layout/CELL.gds doc/CELL.png` | redraws a layout picture |
 
 `make test` is what CI runs (`.ci/run`), and it prints signoff/pending at the end.
 
@@ -109,11 +154,13 @@ cells/ holds one block a file (leaves bias, ctia_ota, int_bank, gain_ota, gain_n
 
 | Tool | Used for |
 |---|---|
-| signoff | the project's sign-off: it runs every bench at every corner and mismatch sample and judges each row of the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is listed in signoff/pending |
+| signoff | the project's sign-off: it runs every bench at every corner and mismatch sample and judges each row of the specification, and on the drawn core also DRC, LVS and extraction. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is listed in signoff/pending |
 | ngspice 45 with XSPICE d_cosim | every bench |
 | Icarus Verilog 13 | the sequencer inside the frame run (ivlng) |
 | Verilator 5 | lint of the sequencer |
-| Tcl 8.6 with tcltest | bench post-processing and its tests |
+| Magic 8.3 and Netgen 1.5 | the layout scripts, extraction and LVS |
+| KLayout 0.30 | DRC inside signoff, and the layout pictures through its Python module |
+| Tcl 8.6 with tcltest | bench post-processing, the extraction correction and their tests |
 | ImageMagick 7 | doc/frame.png |
 
 The sky130A PDK is expected under $PDK_ROOT.
