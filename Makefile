@@ -32,7 +32,7 @@ CELLS := int_bank ctia_ota
 
 layout: $(CELLS:%=build/layout/%.pex.spice)
 
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1
 	@grep -q '^drc errors: 0$$' build/layout/$*.log || { grep -A20 '^drc errors' build/layout/$*.log; exit 1; }
