@@ -18,7 +18,7 @@ The CTIA integrates on 1 to 16 units of 0.25 pF. The units that a gain code leav
 
 ## Results
 
-Worst figure over the corners tt, ss_cold, ss_hot, ff_hot and ff_hot_low, and over the mismatch samples where a row has them, from spec/values.csv of `.ci/run` on a clean clone of commit bad5b52 (2026-12-23). ctia_ota and int_bank are drawn and every bench simulates their extracted netlists; bias, gain_ota, gain_net, drv_ota and drv_net are schematics with estimated wire loads (signoff words every such verdict "on the schematic"). Read noise is an estimate from .noise in the two sampling states, since ngspice has no periodic noise analysis.
+Worst figure over the corners tt, ss_cold, ss_hot, ff_hot and ff_hot_low, and over the mismatch samples where a row has them, from spec/values.csv of `.ci/run` on a clean clone of commit bad5b52 (2026-12-23; the run of commit f258501 gave the same figures). ctia_ota and int_bank are drawn and every bench simulates their extracted netlists; bias, gain_ota, gain_net, drv_ota and drv_net are schematics with estimated wire loads (signoff words every such verdict "on the schematic"). Read noise is an estimate from .noise in the two sampling states, since ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -85,7 +85,7 @@ Both blocks are signed off on the project's own extraction (`extracted` in signo
 
 ## Crossings
 
-`make crossings` runs every analog bench once, on the nominal sample, at the four crossings of the specification's ranges that the locked corners leave out (ss, -40 C, 1.71 V, passives low; ff, -40 C, 1.89 V, passives low; tt, 85 C, 1.71 V, passives high; tt, -40 C, 1.89 V, passives low), outside CI. doc/crossings.rst is written by it and records the run of commit f258501, where every row held at every corner was met. The worst figures there were 345.3 e- of read noise and -1.254 % of function_corners at tt, 85 C, 1.71 V, and 65.7 deg of driver phase margin at ss, -40 C, 1.71 V.
+`make crossings` runs every analog bench once, on the nominal sample, at the four crossings of the specification's ranges that the locked corners leave out (ss, -40 C, 1.71 V, passives low; ff, -40 C, 1.89 V, passives low; tt, 85 C, 1.71 V, passives high; tt, -40 C, 1.89 V, passives low), outside CI. doc/crossings.rst is written by it and records the run of commit f258501, where every row held at every corner was met. The worst figures there were 345.3 e- of read noise and -1.254 % of function_corners at tt, 85 C, 1.71 V, and 65.7 deg of driver phase margin at ss, -40 C, 1.71 V with passives low.
 
 ## Pins
 
