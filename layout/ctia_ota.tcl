@@ -300,18 +300,5 @@ dict for {net x} $trunk_x {
     pin $net metal4 $x [expr {$high + 0.3}]
 }
 
-# check with the rules that signoff uses
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc listall count total]
-puts "drc errors: $errors"
-foreach {why boxes} [drc listall why] {
-    puts "$why: [llength $boxes] at [lindex $boxes 0]"
-}
-
-save $top
-writeall force
-gds write $top
+finish $top
 quit -noprompt

@@ -26,3 +26,19 @@ proc pin {name layer x y} {
     box values $x $y $x $y
     label $name center $layer
 }
+
+# drc with the rules that signoff uses, then the cell, its devices and gds
+proc finish {top} {
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set errors [drc listall count total]
+    puts "drc errors: $errors"
+    foreach {why boxes} [drc listall why] {
+        puts "$why: [llength $boxes] at [lindex $boxes 0]"
+    }
+    save $top
+    writeall force
+    gds write $top
+}

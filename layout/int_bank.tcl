@@ -397,18 +397,5 @@ foreach group {0 1 2 3} {
     pin csb$group metal3 [expr {$band_x - 0.8}] [dict get $band_lines $group csb]
 }
 
-# check with the rules that signoff uses
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc listall count total]
-puts "drc errors: $errors"
-foreach {why boxes} [drc listall why] {
-    puts "$why: [llength $boxes] at [lindex $boxes 0]"
-}
-
-save $top
-writeall force
-gds write $top
+finish $top
 quit -noprompt
