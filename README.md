@@ -18,7 +18,7 @@ The CTIA integrates on 1 to 16 units of 0.25 pF. The units that a gain code leav
 
 ## Results
 
-Worst figure over the corners tt, ss_cold, ss_hot, ff_hot and ff_hot_low, and over the mismatch samples where a row has them, from spec/values.csv of `.ci/run` on a clean clone of commit bad5b52 (2026-12-23; the run of commit f258501 gave the same figures). ctia_ota and int_bank are drawn and every bench simulates their extracted netlists; bias, gain_ota, gain_net, drv_ota and drv_net are schematics with estimated wire loads (signoff words every such verdict "on the schematic"). Read noise is an estimate from .noise in the two sampling states, since ngspice has no periodic noise analysis.
+Worst figure over the corners tt, ss_cold, ss_hot, ff_hot and ff_hot_low, and over the mismatch samples where a row has them, from spec/values.csv of `.ci/run` on a clean clone of commit bad5b52 (2026-12-23; the run of commit f258501 gave the same figures). The bank bench was loaded by the gain stage and driver after that run, and its figure here is from `signoff sim signoff/core.toml bank --corner tt` of the commit that did so (0.465 % before). ctia_ota and int_bank are drawn and every bench simulates their extracted netlists; bias, gain_ota, gain_net, drv_ota and drv_net are schematics with estimated wire loads (signoff words every such verdict "on the schematic"). Read noise is an estimate from .noise in the two sampling states, since ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -38,7 +38,7 @@ Worst figure over the corners tt, ss_cold, ss_hot, ff_hot and ff_hot_low, and ov
 | logic_tests | 0 failures | 0 | Icarus |
 | logic_reset | 0 unknowns | 0 | Icarus |
 | ctia_ota_stable (signoff/core.toml) | at least 60 deg | 68.5 deg | ff_hot |
-| int_bank_match (signoff/core.toml), 10 samples | at most 1 % | 0.465 % | tt, sample 6 |
+| int_bank_match (signoff/core.toml), 10 samples | at most 1 % | 0.527 % | tt, sample 6 |
 | model_agreement, logic_setup, logic_hold, logic_routed | | not measured, listed in signoff/pending | |
 
 The last lines of that run were `SIGNOFF OPEN core` and `SIGNOFF OPEN readout`: every open item is in signoff/pending, and nothing is signed off. signoff/core.toml passes drc, lvs and pex on both drawn blocks. Its planted fault bank_units_exchanged is not caught and is listed, because an exchange of two identical units between groups leaves the netlist unchanged. The model, the bench around it, the OpenROAD flow and the datasheet are not built yet.
@@ -125,7 +125,7 @@ CPU seconds of one run at tt, from `/usr/bin/time signoff sim CONFIG BENCH --cor
 | core_loop | core | 94 s | 5 |
 | gains | readout | 49 s | 40 |
 | noise | readout | 26 s | 5 |
-| bank | core | 17 s | 10, and 10 more under the seven-unit fault |
+| bank | core | 23 s (with the gain stage as load, from the `signoff sim` run of the results table) | 10, and 10 more under the seven-unit fault |
 | gain_loop | readout | 15 s | 5, and 5 more under its planted fault |
 | inl | readout | 8.6 s | 5 |
 | offset | readout | 7.9 s | 120 |
