@@ -1,5 +1,6 @@
-inl: driver output ramp at 0.25 pF and 1x
+inl: driver output ramp at 0.25 pF, 1x and then 4x
 .include benches/fixture.spice
+.csparam vdd={vdd}
 .include cells/channel.spice
 
 vdd VDD 0 {vdd}
@@ -24,13 +25,22 @@ xp4 low_a cs0 VDD 0 logic_pin
 xp5 low_a cs1 VDD 0 logic_pin
 xp6 low_a cs2 VDD 0 logic_pin
 xp7 low_a cs3 VDD 0 logic_pin
-xp8 low_a gb VDD 0 logic_pin
-xp9 low_a gc VDD 0 logic_pin
+vgain gain_a 0 0
+xp8 gain_a gb VDD 0 logic_pin
+xp9 gain_a gc VDD 0 logic_pin
 
 .control
 save v(OUT)
 tran 10n 25u 0 20n
 linearize v(OUT)
 wrdata inl_out.dat v(OUT)
+destroy all
+
+* 4x at a quarter of the current, the same swing
+alter vgain dc = $&vdd
+alter @iph[pwl] = [ 0 0 0.5u 0 0.51u 2.5n ]
+tran 10n 25u 0 20n
+linearize v(OUT)
+wrdata inl4_out.dat v(OUT)
 .endc
 .end

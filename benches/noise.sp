@@ -220,16 +220,16 @@ echo level bare_ctia_out $&v(ctia_out) 0.40 1.40
 echo level bare_gain_out $&v(gain_out) 0.30 1.30
 echo level bare_drv_out $&v(OUT) 0.40 1.40
 destroy $curplot
-noise v(OUT) iph dec 20 1 10G
+noise v(OUT) iph dec 20 1 10G 1
 setplot previous
-wrdata bare_sample.dat onoise_spectrum
+wrdata bare_sample.dat all
 destroy all
 alter vrst_s dc = $&vdd
 op
 echo level bare_clamp_gain_out $&v(gain_out) 1.20 1.30
 destroy $curplot
-noise v(clamp) iph dec 20 1 10G
+noise v(clamp) iph dec 20 1 10G 1
 setplot previous
-wrdata bare_clamp.dat onoise_spectrum
+wrdata bare_clamp.dat all
 .endc
 .end

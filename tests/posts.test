@@ -224,17 +224,19 @@ test gains-4 {a garbled line fails} -body {
 } -match glob -result {fails *garbled*}
 
 # driver ramp 0.45 V plus 0.8 V in 20 us with a bow of 2 mV
-proc inl_case {name bow {slope 0.04e6}} {
+proc inl_case {name bow {slope 0.04e6} {bow4 1e-3}} {
     set folder [file join $::scratch $name]
     file delete -force $folder
     file mkdir $folder
-    set handle [open [file join $folder inl_out.dat] w]
-    for {set k 0} {$k <= 2500} {incr k} {
-        set time [expr {$k * 10e-9}]
-        set share [expr {max(0.0, ($time - 2e-6) / 20e-6)}]
-        puts $handle "$time [expr {0.45 + $slope * max(0.0, $time - 2e-6) + $bow * $share * $share}]"
+    foreach {file curve} [list inl_out.dat $bow inl4_out.dat $bow4] {
+        set handle [open [file join $folder $file] w]
+        for {set k 0} {$k <= 2500} {incr k} {
+            set time [expr {$k * 10e-9}]
+            set share [expr {max(0.0, ($time - 2e-6) / 20e-6)}]
+            puts $handle "$time [expr {0.45 + $slope * max(0.0, $time - 2e-6) + $curve * $share * $share}]"
+        }
+        close $handle
     }
-    close $handle
     return $folder
 }
 
@@ -250,6 +252,20 @@ test inl-2 {a falling output fails} -body {
 test inl-3 {a short swing fails} -body {
     run_post inl.tcl [inl_case short 0.0 0.02e6]
 } -match glob -result {fails *short of*}
+
+test inl-4 {the 4x ramp gives its own residual, in either order of size} {
+    set small [run_post inl.tcl [inl_case small_4x 2e-3 0.04e6 1e-3]]
+    set large [run_post inl.tcl [inl_case large_4x 1e-3 0.04e6 2e-3]]
+    list [expr {abs([figure $small inl_4x_pct] - 100.0 * 1e-3 / 6.0 / 0.8) < 0.002}] \
+        [expr {abs([figure $large inl_4x_pct] - 100.0 * 2e-3 / 6.0 / 0.8) < 0.002}] \
+        [expr {abs([figure $large inl_pct] - 100.0 * 1e-3 / 6.0 / 0.8) < 0.002}]
+} {1 1 1}
+
+test inl-5 {a missing 4x ramp fails} -body {
+    set folder [inl_case no_4x 2e-3]
+    file delete [file join $folder inl4_out.dat]
+    run_post inl.tcl $folder
+} -match glob -result {fails *inl4_out.dat*}
 
 # noise: white 1 uV/rtHz through a 5 kHz pole, a chain of 16 uV/fC
 # (scaled by 2 pi f), an input node of 2 pF (noise gain 8 over 0.25 pF)

@@ -63,9 +63,12 @@ set classes {
     logic_pins {*.xpin*}
 }
 set blocks [measure::noise_blocks $sample $clamp $classes $window $band]
-set sum [tcl::mathop::+ {*}[dict values $blocks]]
-if {abs(sqrt($sum) / $gain - $read) > 0.02 * $read} {
-    error "blocks add up to [format %.1f [expr {sqrt($sum) / $gain}]] e- against [format %.1f $read] e-"
+set bare_blocks [measure::noise_blocks $bare_sample $bare_clamp $classes $window $band]
+foreach {name parts total} [list loaded $blocks $read bare $bare_blocks $bare] {
+    set sum [tcl::mathop::+ {*}[dict values $parts]]
+    if {abs(sqrt($sum) / $gain - $total) > 0.02 * $total} {
+        error "$name blocks add up to [format %.1f [expr {sqrt($sum) / $gain}]] e- against [format %.1f $total] e-"
+    }
 }
 
 # reset kT/C: noise at IN times the input node's capacitance, which is the
@@ -92,4 +95,7 @@ puts [format "reset_noise_e = %.1f" $reset]
 puts [format "read_noise_bare_e = %.1f" $bare]
 dict for {block variance} $blocks {
     puts [format "%s_e = %.1f" $block [expr {sqrt($variance) / $gain}]]
+}
+dict for {block variance} $bare_blocks {
+    puts [format "bare_%s_e = %.1f" $block [expr {sqrt($variance) / $gain}]]
 }
