@@ -199,6 +199,44 @@ alter lhold = 1e12
 alter lhold_gain = 1e12
 alter lhold_drv = 1e12
 
+* transfer from each reference pin, for the white density that the read noise
+* allows there; the pin's own filter is taken out so the pin moves by one volt
+unset wr_vecnames
+alter r.xvref.rsrc = 1e-3
+alter c.xvref.cpin = 1e-18
+alter v.xvref.vsrc ac = 1
+ac dec 20 1 10G
+let gain = mag(v(OUT))
+wrdata vref_sample.dat gain
+destroy $curplot
+alter vrst_s dc = $&vdd
+ac dec 20 1 10G
+let gain = mag(v(clamp))
+wrdata vref_clamp.dat gain
+destroy $curplot
+alter vrst_s dc = 0
+alter v.xvref.vsrc ac = 0
+alter r.xvref.rsrc = 50
+alter c.xvref.cpin = 100n
+
+alter r.xvrefs.rsrc = 1e-3
+alter c.xvrefs.cpin = 1e-18
+alter v.xvrefs.vsrc ac = 1
+ac dec 20 1 10G
+let gain = mag(v(OUT))
+wrdata vrefs_sample.dat gain
+destroy $curplot
+alter vrst_s dc = $&vdd
+ac dec 20 1 10G
+let gain = mag(v(clamp))
+wrdata vrefs_clamp.dat gain
+destroy $curplot
+alter vrst_s dc = 0
+alter v.xvrefs.vsrc ac = 0
+alter r.xvrefs.rsrc = 50
+alter c.xvrefs.cpin = 100n
+set wr_vecnames
+
 * unused units disconnected instead of loading the output
 alter c.xctia.xbank.xunit1.c1 = 1e-21
 alter c.xctia.xbank.xunit2.c1 = 1e-21

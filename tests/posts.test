@@ -287,6 +287,16 @@ proc noise_spectra {folder name pair driver {garble {}}} {
     close $handle
 }
 
+# transfer from a reference pin: gain through one pole
+proc noise_transfer {folder name gain pole {points 180}} {
+    set handle [open [file join $folder $name] w]
+    for {set k 0} {$k <= $points} {incr k} {
+        set freq [expr {pow(10.0, $k / 20.0)}]
+        puts $handle "$freq [expr {$gain / sqrt(1.0 + pow($freq / $pole, 2))}]"
+    }
+    close $handle
+}
+
 proc noise_case {name {levels "level ctia_out 0.45 0.40 1.40"} {window 22.5e-6} {sink 0.072}} {
     set folder [file join $::scratch $name]
     file delete -force $folder
@@ -295,6 +305,10 @@ proc noise_case {name {levels "level ctia_out 0.45 0.40 1.40"} {window 22.5e-6} 
         noise_spectra $folder ${prefix}sample.dat {1e-6 1e3} {0.0 1e7}
         noise_spectra $folder ${prefix}clamp.dat {0.0 1e3} {5e-9 1e7}
     }
+    noise_transfer $folder vref_sample.dat 30.0 1e3
+    noise_transfer $folder vref_clamp.dat 0.0 1e3
+    noise_transfer $folder vrefs_sample.dat 0.0 1e7
+    noise_transfer $folder vrefs_clamp.dat 5.0 1e7
     set handle [open [file join $folder run.log] w]
     puts $handle $levels
     puts $handle "level sink_1_margin 0.081 0.05 1.80"
@@ -330,6 +344,29 @@ test noise-1 {known spectra, held gain and input node} {
         [expr {abs([figure $output reset_noise_e] / (1e-4 * 7.0 * 2.5e-13 / $electron) - 1.0) < 0.01}] \
         [figure $output sink_margin_mv] [figure $output cascode_margin_mv]
 } {1 1 1 1 0.0 1 72.0 64.0}
+
+test noise-8 {reference pins: the sample state window-weighted, the clamp above 100 kHz} {
+    set output [run_post noise.tcl [noise_case references]]
+    set electron 1.602176634e-19
+    set gain [expr {0.4 * $electron / (1.25e-9 * 20e-6)}]
+    set tail [expr {1e3 * (atan(1e9 / 1e3) - atan(100.0))}]
+    set vref [expr {900.0 * (2.0 * $pi * 1e3 / 2.0 * (1.0 - exp(-2.0 * $pi * 1e3 * 20e-6)) - $tail)}]
+    set vrefs [expr {25.0 * 1e7 * (atan(1e9 / 1e7) - atan(1e5 / 1e7))}]
+    list [expr {abs([figure $output vref_e_per_nv] / (sqrt($vref) * 1e-9 / $gain) - 1.0) < 0.01}] \
+        [expr {abs([figure $output vrefs_e_per_nv] / (sqrt($vrefs) * 1e-9 / $gain) - 1.0) < 0.01}]
+} {1 1}
+
+test noise-9 {a reference transfer on other frequencies fails} -body {
+    set folder [noise_case reference_points]
+    noise_transfer $folder vrefs_clamp.dat 5.0 1e7 170
+    run_post noise.tcl $folder
+} -match glob -result {fails *noise frequencies*}
+
+test noise-10 {a missing reference transfer fails} -body {
+    set folder [noise_case reference_missing]
+    file delete [file join $folder vref_sample.dat]
+    run_post noise.tcl $folder
+} -match glob -result {fails *vref_sample.dat*}
 
 test noise-2 {the two states swapped give another figure} {
     set folder [noise_case swapped]

@@ -91,6 +91,20 @@ foreach group {sink cascode} {
     }
     puts [format "%s_margin_mv = %.1f" $group [expr {1e3 * [measure::least $margins]}]]
 }
+# read noise from 1 nV/rtHz of white noise at each reference pin
+foreach reference {vref vrefs} {
+    set transfer {}
+    foreach state {sample clamp} {
+        set rows [measure::read_table [file join $folder ${reference}_$state.dat] 2]
+        set reference_freqs [lmap row $rows {lindex $row 0}]
+        if {$reference_freqs ne $freqs} {
+            error "${reference}_$state.dat does not hold the noise frequencies"
+        }
+        lappend transfer [lmap row $rows {expr {abs([lindex $row 1])}}]
+    }
+    set variance [measure::two_state_variance $freqs {*}$transfer $window $band]
+    puts [format "%s_e_per_nv = %.3f" $reference [expr {sqrt($variance) * 1e-9 / $gain}]]
+}
 puts [format "reset_noise_e = %.1f" $reset]
 puts [format "read_noise_bare_e = %.1f" $bare]
 dict for {block variance} $blocks {
