@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/readout.toml
 VVP := build/rtl/readout_ctrl.vvp
 
-.PHONY: all rtl lint unit layout test frame crossings clean
+.PHONY: all rtl lint unit layout test frame crossings flow clean
 
 all: frame
 
@@ -23,6 +23,10 @@ frame: rtl layout
 # every analog bench at the crossings outside the locked corners, outside CI
 crossings: rtl layout
 	tclsh crossings/run.tcl
+
+# sequencer through the stock OpenROAD flow into build/flow
+flow:
+	tclsh flow/run.tcl
 
 # drawn core: magic draws into build/layout, then the flat extraction less the
 # MIM contact coupling that Magic counts twice
@@ -48,6 +52,7 @@ unit:
 	tclsh tests/measure.test
 	tclsh tests/posts.test
 	tclsh tests/layout.test
+	tclsh tests/flow.test
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
