@@ -48,6 +48,7 @@ unit:
 	tclsh tests/measure.test
 	tclsh tests/posts.test
 	tclsh tests/layout.test
+	tclsh tests/model.test
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
