@@ -49,6 +49,7 @@ unit:
 	tclsh tests/posts.test
 	tclsh tests/layout.test
 	tclsh tests/model.test
+	tclsh tests/logic.test
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
