@@ -20,7 +20,7 @@ module channel_model (
     real in_cap, ctia_leak, ctia_offset, ctia_reset_step, ctia_lag, ctia_min, ctia_max;
     real ctia_level [LEVELS];
     real ctia_gain [LEVELS];
-    real stage_gain_1, stage_gain_2, stage_gain_4, stage_lag, stage_offset;
+    real stage_gain_1, stage_gain_2, stage_gain_4, stage_lag_1, stage_lag_2, stage_lag_4, stage_offset;
     real clamp_pedestal, sample_pedestal_1, sample_pedestal_2, sample_pedestal_4;
     real stage_min, stage_max;
     real driver_gain, driver_offset, driver_pedestal, driver_min, driver_max;
@@ -134,7 +134,9 @@ module channel_model (
         stage_gain_1 = lookup("stage_gain_1");
         stage_gain_2 = lookup("stage_gain_2");
         stage_gain_4 = lookup("stage_gain_4");
-        stage_lag = lookup("stage_lag");
+        stage_lag_1 = lookup("stage_lag_1");
+        stage_lag_2 = lookup("stage_lag_2");
+        stage_lag_4 = lookup("stage_lag_4");
         stage_offset = lookup("stage_offset");
         clamp_pedestal = lookup("clamp_pedestal");
         sample_pedestal_1 = lookup("sample_pedestal_1");
@@ -156,7 +158,8 @@ module channel_model (
         end
         for (int code = 0; code < 16; code++)
             if (cap_code[code] <= 0.0) $fatal(1, "channel_model: cap_code_%0d is not positive", code);
-        if (ctia_lag < 0.0 || stage_lag < 0.0) $fatal(1, "channel_model: a lag is negative");
+        if (ctia_lag < 0.0 || stage_lag_1 < 0.0 || stage_lag_2 < 0.0 || stage_lag_4 < 0.0)
+            $fatal(1, "channel_model: a lag is negative");
         ready = 1'b1;
     end
 
@@ -188,6 +191,10 @@ module channel_model (
 
     function automatic real sample_pedestal(input logic b, input logic c);
         return sample_pedestal_1 + b * (sample_pedestal_2 - sample_pedestal_1) + c * (sample_pedestal_4 - sample_pedestal_2);
+    endfunction
+
+    function automatic real stage_lag(input logic b, input logic c);
+        return stage_lag_1 + b * (stage_lag_2 - stage_lag_1) + c * (stage_lag_4 - stage_lag_2);
     endfunction
 
     // state
@@ -233,7 +240,7 @@ module channel_model (
             stage_out = vrefs + stage_offset;
         end else if (was_smp) begin
             target = stage_base - stage_gain(was_gb, was_gc) * (ctia_out - ctia_clamp);
-            stage_out = clip(stage_out + (target - stage_out) * follow(dt, stage_lag), stage_min, stage_max);
+            stage_out = clip(stage_out + (target - stage_out) * follow(dt, stage_lag(was_gb, was_gc)), stage_min, stage_max);
         end
     endtask
 
@@ -243,8 +250,8 @@ module channel_model (
 
         // edges
         if (was_rst_i && !rst_i) begin
+            // the release step settles through the loop, as the ramp does
             charge_level = vref + ctia_offset + ctia_reset_step;
-            ctia_out = charge_level;
         end
         if (was_rst_s && !rst_s) begin
             ctia_clamp = ctia_out;
