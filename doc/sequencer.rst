@@ -92,7 +92,7 @@ Note that a word whose bits move within 1 ns of both the cycle 223 and cycle 224
 Results
 -------
 
-From ``signoff sim signoff/readout.toml logic`` of commit fd78af5 (the bench has no corners and signoff reports it at tt):
+From ``signoff sim signoff/readout.toml logic`` of commit 79ff6fe (the bench has no corners and signoff reports it at tt):
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ From ``signoff sim signoff/readout.toml logic`` of commit fd78af5 (the bench has
    * - reset_tb
      - 0 unknowns in 805 clock edges
 
-tests/logic.test applies each planted bug below to a copy of rtl/ and checks that logic.tcl reports failures, and for the four that change the held output that channel_tb's read fails on its own. It also checks that units 0.5 % large fail every lit read and units 0.05 % large pass, and that a missing model or parameter file, a garbled parameter file, a compile error and a missing figure line fail. The figures below are from ``tclsh benches/logic.tcl`` on patched copies of commit fd78af5.
+tests/logic.test applies each planted bug below to a copy of rtl/ and checks that logic.tcl reports failures, and for the four that change the held output that channel_tb's read fails on its own. It also checks that units 0.5 % large fail every lit read and units 0.05 % large pass, and that a missing model or parameter file, a garbled parameter file, a compile error and a missing figure line fail. The figures below are from ``tclsh benches/logic.tcl`` on patched copies of commit 79ff6fe.
 
 .. list-table::
    :header-rows: 1
