@@ -53,6 +53,8 @@ unit:
 	tclsh tests/posts.test
 	tclsh tests/layout.test
 	tclsh tests/flow.test
+	tclsh tests/model.test
+	tclsh tests/logic.test
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
