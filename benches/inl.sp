@@ -36,9 +36,10 @@ linearize v(OUT)
 wrdata inl_out.dat v(OUT)
 destroy all
 
-* 4x at a quarter of the current, the same swing
+* 4x at a little over a quarter of the current, so that the swing after the
+* 4x loop's lag has built up still spans 0.8 V with high MIM
 alter vgain dc = $&vdd
-alter @iph[pwl] = [ 0 0 0.5u 0 0.51u 2.5n ]
+alter @iph[pwl] = [ 0 0 0.5u 0 0.51u 2.75n ]
 tran 10n 25u 0 20n
 linearize v(OUT)
 wrdata inl4_out.dat v(OUT)

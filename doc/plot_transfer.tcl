@@ -34,7 +34,7 @@ proc ramp {file start current} {
 }
 
 lassign [ramp [file join $folder inl_out.dat] 2.0e-6 10e-9] q1 v1 r1
-lassign [ramp [file join $folder inl4_out.dat] 3.0e-6 2.5e-9] q4 v4 r4
+lassign [ramp [file join $folder inl4_out.dat] 3.0e-6 2.75e-9] q4 v4 r4
 set figures [chart::figures [file join $folder post.log]]
 
 chart::begin 900 420
@@ -42,7 +42,7 @@ set transfer [chart::panel 80 40 430 320 0 200 0.4 1.4 \
     "driver output at $corner, 0.25 pF" "input charge from the fit start (fC)" "OUT (V)" {0 50 100 150 200} {0.4 0.6 0.8 1 1.2 1.4}]
 chart::line $transfer $q1 $v1 #2471a3
 chart::line $transfer [lmap q $q4 {expr {4 * $q}}] $v4 #c0392b
-chart::key 100 70 [list "1x, 10 nA" #2471a3 "4x, 2.5 nA (charge times 4)" #c0392b]
+chart::key 100 70 [list "1x, 10 nA" #2471a3 "4x, 2.75 nA (charge times 4)" #c0392b]
 
 set residual [chart::panel 530 40 870 320 0 0.8 -0.03 0.03 \
     "residual from the fitted line (%FS of 0.8 V)" "output swing (V)" "%FS" {0 0.2 0.4 0.6 0.8} {-0.03 -0.02 -0.01 0 0.01 0.02 0.03}]

@@ -22,7 +22,7 @@ proc ramp {file start} {
     return [list $times $outputs]
 }
 
-# 1x at 10 nA, then 4x at 2.5 nA over the same swing. The 4x loop's
+# 1x at 10 nA, then 4x at 2.75 nA. The 4x loop's
 # tracking lag builds up for about 1 us after release, a step that no held
 # sample sees, so its fit starts 1 us later.
 foreach {file start figure gain} {inl_out.dat 2.0e-6 inl_pct 1x inl4_out.dat 3.0e-6 inl_4x_pct 4x} {
