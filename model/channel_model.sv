@@ -17,7 +17,8 @@ module channel_model (
     // parameters, read from the file at time 0
     real vref, vrefs;
     real cap_code [16];
-    real in_cap, ctia_leak, ctia_offset, ctia_reset_step, ctia_lag, ctia_min, ctia_max;
+    real in_cap, ctia_leak, ctia_offset, ctia_reset_step, ctia_min, ctia_max;
+    real ctia_lag [16];
     real ctia_level [LEVELS];
     real ctia_gain [LEVELS];
     real stage_gain_1, stage_gain_2, stage_gain_4, stage_lag_1, stage_lag_2, stage_lag_4, stage_offset;
@@ -120,6 +121,7 @@ module channel_model (
         vref = lookup("vref");
         vrefs = lookup("vrefs");
         for (int code = 0; code < 16; code++) cap_code[code] = lookup($sformatf("cap_code_%0d", code));
+        for (int code = 0; code < 16; code++) ctia_lag[code] = lookup($sformatf("ctia_lag_%0d", code));
         in_cap = lookup("in_cap");
         for (int level = 0; level < LEVELS; level++) begin
             ctia_level[level] = lookup($sformatf("ctia_level_%0d", level));
@@ -128,7 +130,6 @@ module channel_model (
         ctia_leak = lookup("ctia_leak");
         ctia_offset = lookup("ctia_offset");
         ctia_reset_step = lookup("ctia_reset_step");
-        ctia_lag = lookup("ctia_lag");
         ctia_min = lookup("ctia_min");
         ctia_max = lookup("ctia_max");
         stage_gain_1 = lookup("stage_gain_1");
@@ -156,9 +157,11 @@ module channel_model (
             if (level > 0 && ctia_level[level] <= ctia_level[level - 1])
                 $fatal(1, "channel_model: ctia levels do not rise at ctia_level_%0d", level);
         end
-        for (int code = 0; code < 16; code++)
+        for (int code = 0; code < 16; code++) begin
             if (cap_code[code] <= 0.0) $fatal(1, "channel_model: cap_code_%0d is not positive", code);
-        if (ctia_lag < 0.0 || stage_lag_1 < 0.0 || stage_lag_2 < 0.0 || stage_lag_4 < 0.0)
+            if (ctia_lag[code] < 0.0) $fatal(1, "channel_model: ctia_lag_%0d is negative", code);
+        end
+        if (stage_lag_1 < 0.0 || stage_lag_2 < 0.0 || stage_lag_4 < 0.0)
             $fatal(1, "channel_model: a lag is negative");
         ready = 1'b1;
     end
@@ -167,9 +170,14 @@ module channel_model (
         return value < low ? low : (value > high ? high : value);
     endfunction
 
-    // share of the remaining step that a first-order lag covers in dt
-    function automatic real follow(input real dt, input real tau);
-        return tau > 0.0 ? 1.0 - $exp(-dt / tau) : 1.0;
+    // first-order lag over dt of an output at now, its input moving in a
+    // straight line from from to to; exact for a ramp, so the step size does
+    // not show up as extra lag
+    function automatic real settle(input real now, input real from, input real to, input real dt, input real tau);
+        real decay;
+        if (tau <= 0.0) return to;
+        decay = $exp(-dt / tau);
+        return to + (now - from) * decay - (to - from) * tau / dt * (1.0 - decay);
     endfunction
 
     // inverse open-loop gain at a ctia output level, linear between the fitted levels
@@ -208,11 +216,12 @@ module channel_model (
     real ctia_clamp;       // ctia output at the clamp, V
     real stage_base;       // gain stage output at the clamp, V
     real stage_out;
+    real stage_target;     // input of the gain stage's lag, V
     real driver_base;      // gain stage output the driver took as its zero, V
 
     // advance the state to now under the pins of the interval just ended
     task automatic advance;
-        real dt, capacitance, target, rate;
+        real dt, capacitance, target, rate, previous;
         int steps;
         dt = ($realtime - last) * 1e-9;
         last = $realtime;
@@ -230,17 +239,20 @@ module channel_model (
             capacitance = cap_code[was_cs];
             for (int step = 0; step < steps; step++) begin
                 rate = (was_iph + ctia_leak) / (capacitance + (capacitance + in_cap) * inverse_gain(charge_level - vref));
+                previous = charge_level;
                 charge_level = clip(charge_level + rate * dt / steps, ctia_min, ctia_max);
-                ctia_out = ctia_out + (charge_level - ctia_out) * follow(dt / steps, ctia_lag);
+                ctia_out = settle(ctia_out, previous, charge_level, dt / steps, ctia_lag[was_cs]);
             end
         end
 
         // gain stage
         if (was_rst_s) begin
             stage_out = vrefs + stage_offset;
+            stage_target = stage_out;
         end else if (was_smp) begin
             target = stage_base - stage_gain(was_gb, was_gc) * (ctia_out - ctia_clamp);
-            stage_out = clip(stage_out + (target - stage_out) * follow(dt, stage_lag(was_gb, was_gc)), stage_min, stage_max);
+            stage_out = clip(settle(stage_out, stage_target, target, dt, stage_lag(was_gb, was_gc)), stage_min, stage_max);
+            stage_target = target;
         end
     endtask
 
@@ -258,6 +270,7 @@ module channel_model (
             driver_base = stage_out;
             stage_out = clip(vrefs + stage_offset + clamp_pedestal, stage_min, stage_max);
             stage_base = stage_out;
+            stage_target = stage_out;
         end
         if (was_smp && !smp && !rst_s) stage_out = clip(stage_out + sample_pedestal(gb, gc), stage_min, stage_max);
         if (rst_s) driver_base = vrefs + stage_offset;
@@ -290,6 +303,7 @@ module channel_model (
         ctia_clamp = ctia_out;
         stage_out = vrefs + stage_offset;
         stage_base = stage_out;
+        stage_target = stage_out;
         driver_base = stage_out;
         update();
         forever #(STEP_NS) update();

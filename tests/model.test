@@ -58,11 +58,11 @@ test model-4 {a driver gain of minus one is seen} {
 } {failures 4}
 
 test model-5 {a garbled value fails} -body {
-    smoke [params garbled {^ctia_lag .*$} {ctia_lag 0x}]
+    smoke [params garbled {^ctia_lag_0 .*$} {ctia_lag_0 0x}]
 } -match glob -result {fails:*is not 'name value'*}
 
 test model-6 {a line of three fields fails} -body {
-    smoke [params three {^ctia_lag .*$} {ctia_lag 0 1}]
+    smoke [params three {^ctia_lag_0 .*$} {ctia_lag_0 0 1}]
 } -match glob -result {fails:*is not 'name value'*}
 
 test model-7 {an unknown name fails} -body {
@@ -82,7 +82,7 @@ test model-10 {a missing file fails} -body {
 } -match glob -result {fails:*cannot open*}
 
 test model-11 {a name without a value fails} -body {
-    smoke [params bare {^ctia_lag .*$} {ctia_lag}]
+    smoke [params bare {^ctia_lag_0 .*$} {ctia_lag_0}]
 } -match glob -result {fails:*is not 'name value'*}
 
 removeDirectory model_scratch

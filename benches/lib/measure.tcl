@@ -529,3 +529,48 @@ proc measure::code_error {code current start end unit_current unit_start unit_en
     set ideal [expr {($unit_end - $unit_start) * $current / ($unit_current * $units)}]
     return [expr {100.0 * (($end - $start) / $ideal - 1.0)}]
 }
+
+# least-squares line through the points, as {slope offset}
+proc measure::line_fit {xs ys} {
+    if {[llength $xs] != [llength $ys]} {
+        error "line fit needs as many x as y"
+    }
+    if {[llength $xs] < 2} {
+        error "line fit needs two points or more"
+    }
+    set n 0
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        measure::number $x
+        measure::number $y
+        incr n
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set denominator [expr {$n * $sxx - $sx * $sx}]
+    if {$denominator <= 1e-30 * $n * $sxx} {
+        error "line fit has no spread in x"
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / $denominator}]
+    return [list $slope [expr {($sy - $slope * $sx) / $n}]]
+}
+
+# largest deviation of every point from the least-squares line, in percent
+# of span; unlike inl_pct the caller chooses the points
+proc measure::line_inl_pct {xs ys span} {
+    if {[llength $xs] < 3} {
+        error "inl fit needs three points or more"
+    }
+    measure::number $span
+    if {$span <= 0} {
+        error "inl span must be positive"
+    }
+    lassign [measure::line_fit $xs $ys] slope offset
+    set worst 0.0
+    foreach x $xs y $ys {
+        set worst [expr {max($worst, abs($y - $offset - $slope * $x))}]
+    }
+    return [expr {100.0 * $worst / $span}]
+}
