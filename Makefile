@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/readout.toml
 VVP := build/rtl/readout_ctrl.vvp
 
-.PHONY: all rtl lint unit layout test frame crossings clean
+.PHONY: all rtl lint unit layout test frame crossings sweep clean
 
 all: frame
 
@@ -23,6 +23,18 @@ frame: rtl layout
 # every analog bench at the crossings outside the locked corners, outside CI
 crossings: rtl layout
 	tclsh crossings/run.tcl
+
+# the fitted model's sweep over all 48 gain settings at every corner, one
+# corner at a time because each run empties the bench's folder
+SWEEP_CORNERS := tt ss_cold ss_hot ff_hot ff_hot_low
+
+sweep: rtl layout
+	@for corner in $(SWEEP_CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0; \
+		mkdir -p build/sweep/$$corner; \
+		cp build/signoff/readout.sim.model/spec/model/$$corner/sweep.csv build/signoff/readout.sim.model/spec/model/$$corner/command.log build/sweep/$$corner/ || exit 1; \
+	done
+	tclsh model/sweep.tcl build/sweep doc/sweep.rst
 
 # drawn core: magic draws into build/layout, then the flat extraction less the
 # MIM contact coupling that Magic counts twice
