@@ -102,3 +102,12 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - drv_ota_mirror_noise
      - drv_ota
      - noise at ss_hot and tt
+   * - model_dark_ramp_tail
+     - model bench
+     - model at tt
+   * - model_fit_residual
+     - model bench
+     - model at ff_hot
+   * - model_sweep_slope
+     - gain stage and ctia, through the model
+     - model at tt and ss_hot

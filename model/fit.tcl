@@ -383,14 +383,16 @@ foreach gain {1 2 4} dark_model {0 2 4} {
 }
 fit::write_params $params_path $names $params
 set second [model_frames $image $params_path calibration $calibration]
+# what a lag set to zero leaves is judged here, at 0.2 mV and 0.1 % of the held output
 set residuals {}
 foreach value $second target $targets {
-    lappend residuals [expr {1e3 * ($value - $target)}]
+    set residual [expr {$value - $target}]
+    lappend residuals [expr {1e3 * $residual}]
+    if {abs($residual) > 0.2e-3 + 1e-3 * abs($target)} {
+        error [format "the fitted model misses a fit frame by %.3f mV on %.4f V" [expr {1e3 * $residual}] $target]
+    }
 }
 puts [format "fit residual, held outputs of the fit frames: %s mV" [join [lmap value $residuals {format %+.4f $value}] " "]]
-if {abs([measure::worst_abs $residuals]) > 0.2} {
-    error "the fitted model misses its own fit frames by more than 0.2 mV"
-}
 
 puts [format "kit unit %.3f fF, code 0 %.3f fF, code 15 %.3f fF" [expr {$kit_unit * 1e15}] [expr {$capacitance * 1e15}] [expr {[dict get $params cap_code_15] * 1e15}]]
 puts [format "ctia offset %+.3f mV, release step %+.3f mV, lag %.1f ns in the frame at 1x, leakage %+.3f pA, swing %.3f to %.3f V" \

@@ -450,6 +450,49 @@ test code_error-5 {a word fails} -body {
     measure::code_error 0 25e-9 0.5 nan 25e-9 0.1 0.5
 } -returnCodes error -match glob -result {*not a number}
 
+test line_fit-1 {a line with a known slope and offset} {
+    lassign [measure::line_fit {0 1 2 3} {1.0 3.0 5.0 7.0}] slope offset
+    list [format %.6f $slope] [format %.6f $offset]
+} {2.000000 1.000000}
+
+test line_fit-2 {a falling line keeps its sign} {
+    format %.6f [lindex [measure::line_fit {0 1 2} {0.0 -0.5 -1.0}] 0]
+} -0.500000
+
+test line_fit-3 {no spread in x fails} -body {
+    measure::line_fit {1 1 1} {0 1 2}
+} -returnCodes error -match glob -result {*no spread*}
+
+test line_fit-4 {a word fails} -body {
+    measure::line_fit {0 1 2} {0 nan 2}
+} -returnCodes error -match glob -result {*not a number}
+
+test line_fit-5 {unequal lists fail} -body {
+    measure::line_fit {0 1 2} {0 1}
+} -returnCodes error -match glob -result {*as many x as y}
+
+# a bow of +-d about its own line: y = x^2 on 0, 1, 2 has the line x - 1/3
+# and deviations 1/3, -2/3, 1/3
+test line_inl_pct-1 {a known bow} {
+    format %.4f [measure::line_inl_pct {0 1 2} {0 1 4} 4.0]
+} 16.6667
+
+test line_inl_pct-2 {a straight line has none} {
+    format %.4f [measure::line_inl_pct {0 1 2 3} {0.1 0.3 0.5 0.7} 0.8]
+} 0.0000
+
+test line_inl_pct-3 {the span scales it} {
+    format %.4f [measure::line_inl_pct {0 1 2} {0 1 4} 8.0]
+} 8.3333
+
+test line_inl_pct-4 {two points fail} -body {
+    measure::line_inl_pct {0 1} {0 1} 1.0
+} -returnCodes error -match glob -result {*three points*}
+
+test line_inl_pct-5 {a span of zero fails} -body {
+    measure::line_inl_pct {0 1 2} {0 1 4} 0
+} -returnCodes error -match glob -result {*span must be positive}
+
 removeDirectory measure_scratch
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -85,6 +85,133 @@ test model-11 {a name without a value fails} -body {
     smoke [params bare {^ctia_lag_0 .*$} {ctia_lag_0}]
 } -match glob -result {fails:*is not 'name value'*}
 
+# fitting library
+source [file join $root model fit_lib.tcl]
+
+proc records_file {name text} {
+    set path [file join $::scratch $name.txt]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+test records-1 {records by key, in order} {
+    set path [records_file good "start\ncode 0 1e-8\ncode 1 2E-08\n"]
+    dict get [fit::records $path {start 0 code 2}] code
+} {{0 1e-8} {1 2E-08}}
+
+test records-2 {an unknown key fails} -body {
+    fit::records [records_file unknown "cod 0 1e-8\n"] {code 2}
+} -returnCodes error -match glob -result {*unknown record cod}
+
+test records-3 {a short record fails} -body {
+    fit::records [records_file short "code 0\n"] {code 2}
+} -returnCodes error -match glob -result {*holds 1 values, expected 2}
+
+test records-4 {a word fails} -body {
+    fit::records [records_file word "code 0 failed\n"] {code 2}
+} -returnCodes error -match glob -result {*'failed' is not a number}
+
+test records-5 {a missing file fails} -body {
+    fit::records [file join $scratch none.txt] {code 2}
+} -returnCodes error -match glob -result {no records *}
+
+# e = -x / A with A of 1000 below 0.5 V and 4000 above
+proc ramp {} {
+    set xs {}
+    set es {}
+    set e 0.0
+    for {set step 0} {$step <= 100} {incr step} {
+        set x [expr {$step * 0.01}]
+        lappend xs $x
+        lappend es $e
+        set e [expr {$e - 0.01 / ($x < 0.5 ? 1000.0 : 4000.0)}]
+    }
+    list $xs $es
+}
+
+test open_loop_gains-1 {known gains at two levels, in both orders} {
+    lassign [ramp] xs es
+    set low [fit::open_loop_gains $xs $es {0.2 0.8} 0.05]
+    set high [fit::open_loop_gains $xs $es {0.8 0.2} 0.05]
+    list [lmap gain $low {format %.0f $gain}] [lmap gain $high {format %.0f $gain}]
+} {{1000 4000} {4000 1000}}
+
+test open_loop_gains-2 {an error that rises with the output fails} -body {
+    lassign [ramp] xs es
+    fit::open_loop_gains $xs [lmap e $es {expr {-$e}}] {0.2} 0.05
+} -returnCodes error -match glob -result {*does not fall*}
+
+test open_loop_gains-3 {a level off the ramp fails} -body {
+    lassign [ramp] xs es
+    fit::open_loop_gains $xs $es {1.5} 0.05
+} -returnCodes error -match glob -result {fewer than three*}
+
+# a ramp of 40 mV/us that started at 1 us and lags by 0.3 us reads
+# 40e3 * (6 - 1 - 0.3) us at 6 us
+test ramp_lag-1 {a known lag} {
+    format %.4g [fit::ramp_lag [expr {40e3 * 4.7e-6}] 6e-6 40e3 1e-6]
+} 3e-07
+
+test ramp_lag-2 {a falling ramp with its lag} {
+    format %.4g [fit::ramp_lag [expr {-40e3 * 4.7e-6}] 6e-6 -40e3 1e-6]
+} 3e-07
+
+test ramp_lag-3 {a ramp ahead of its start fails} -body {
+    fit::ramp_lag [expr {40e3 * 5.5e-6}] 6e-6 40e3 1e-6
+} -returnCodes error -match glob -result {*outside 0*}
+
+test ramp_lag-4 {a flat ramp fails} -body {
+    fit::ramp_lag 0.1 6e-6 0 1e-6
+} -returnCodes error -match glob -result {*no slope}
+
+test held-1 {held outputs in order} {
+    fit::held "held 0 0.5\nnoise\nheld 1 0.75\n" 2
+} {0.5 0.75}
+
+test held-2 {a missing frame fails} -body {
+    fit::held "held 0 0.5\n" 2
+} -returnCodes error -match glob -result {*printed 1 held outputs, expected 2}
+
+test held-3 {frames out of order fail} -body {
+    fit::held "held 1 0.5\nheld 0 0.75\n" 2
+} -returnCodes error -match glob -result {*out of order}
+
+test sweep_span-1 {full scale where the reach exceeds it} {
+    fit::sweep_span 1.2 0.8 0.01
+} 0.8
+
+test sweep_span-2 {the reach less the margin where it is short} {
+    format %.3f [fit::sweep_span 0.7 0.8 0.01]
+} 0.690
+
+test sweep_span-3 {a setting that barely moves fails} -body {
+    fit::sweep_span 0.015 0.8 0.01
+} -returnCodes error -match glob -result {*reaches only*}
+
+test write_params-1 {parameters round-trip through the model's reader} {
+    set ::env(SIGNOFF_CORNER) tt
+    set names {}
+    set values [dict create]
+    set handle [open [file join $root model nominal.params] r]
+    foreach line [split [read $handle] \n] {
+        set line [string trim [lindex [split $line #] 0]]
+        if {$line eq ""} continue
+        lappend names [lindex $line 0]
+        dict set values [lindex $line 0] [lindex $line 1]
+    }
+    close $handle
+    set path [file join $scratch written.params]
+    fit::write_params $path $names $values
+    smoke $path
+} {failures 0}
+
+test write_params-2 {a name without a value fails} -body {
+    set ::env(SIGNOFF_CORNER) tt
+    fit::write_params [file join $scratch partial.params] {vref vrefs} [dict create vref 0.45]
+} -returnCodes error -match glob -result {no fitted value for vrefs}
+
 removeDirectory model_scratch
 set failed $::tcltest::numTests(Failed)
 cleanupTests
