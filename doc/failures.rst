@@ -110,4 +110,4 @@ Each note in doc/failures/ records one failure met while the first cut was desig
      - model at ff_hot
    * - model_sweep_slope
      - gain stage and ctia, through the model
-     - model at tt and ss_hot
+     - model at tt, ss_hot, ff_hot and ff_hot_low
