@@ -409,8 +409,10 @@ puts [format "stage offset %+.3f mV, clamp pedestal %+.3f mV, swing %.3f to %.3f
 puts [format "driver gain %.5f, offset %+.3f mV, pedestal %+.3f mV, swing %.3f to %.3f V" $driver_gain [expr {$driver_offset * 1e3}] \
     [expr {[dict get $params driver_pedestal] * 1e3}] [dict get $params driver_min] [dict get $params driver_max]]
 
-# agreement: three lit frames in a row on the transistors, from the
-# operating point in reset, against the model under the same sequence
+# agreement: three lit frames in a row on the transistors against the model
+# under the same sequence. The run starts from the operating point at cycle 15,
+# where every switch is in reset and so every node has a DC path, with the
+# references settled as their 5 us ramps leave them; no supply ramp is needed
 
 set currents {2.5e-9 5e-9 10e-9}
 set pwl_i "0 [lindex $currents 0]"
