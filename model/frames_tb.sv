@@ -52,8 +52,8 @@ module frames_tb;
                 gb = gain >= 2;
                 gc = gain >= 4;
             end
-            #500 rst_i = 1'b0;
-            #500 rst_s = 1'b0;
+            #100 rst_i = 1'b0;
+            #900 rst_s = 1'b0;
             #20000 smp = 1'b0;
             frame++;
         end
