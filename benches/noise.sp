@@ -65,10 +65,11 @@ xpin9 cs_a cs3 VDD 0 logic_pin
 * Q/Cf = sum of Cs_k/Cf (top_k - ctia_out) + (gain_sum - gain_out) + Cp/Cf gain_sum,
 * and the driver's summing node keeps
 * Q'/Cf' = Cin/Cf' (drv_sum - gain_out) + (drv_sum - OUT) + Cp'/Cf' drv_sum.
-* The held output moves by Cin/Cf' Q/Cf - Q'/Cf'. Observers only, they load nothing
+* The held output moves by Cin/Cf' Q/Cf - Q'/Cf'. Observers only, they load nothing.
+* Groups b and c carry their trim capacitors (3.9 and 14.1 fF against 1002 fF of cfb)
 eclamp1 clamp1 0 xgain_net.top_a ctia_out 1
-eclamp2 clamp2 clamp1 xgain_net.top_b ctia_out 1
-eclamp3 clamp3 clamp2 xgain_net.top_c ctia_out 2
+eclamp2 clamp2 clamp1 xgain_net.top_b ctia_out 1.0039
+eclamp3 clamp3 clamp2 xgain_net.top_c ctia_out 2.0141
 eclamp4 clamp4 clamp3 gain_sum gain_out 1
 eclamp5 clamp5 clamp4 gain_sum 0 0
 eclamp6 clamp6 clamp5 gain_out drv_sum 1

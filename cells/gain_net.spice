@@ -12,6 +12,7 @@ xcb1 top_b VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
 xcb2 top_b VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
 xcb3 top_b VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
 xcb4 top_b VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
+xcb_trim top_b VIN sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ 4 fF, +0.2 % at 2x against the 2x loop's held lag and finite gain (-0.2 to -0.26 %)
 
 * group c
 xcc1 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
@@ -22,6 +23,7 @@ xcc5 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
 xcc6 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
 xcc7 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
 xcc8 top_c VIN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit
+xcc_trim top_c VIN sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 14 fF, with xcb_trim +0.45 % at 4x against the 4x loop's held lag and finite gain (-0.4 to -0.54 %)
 
 * feedback capacitor, bottom plates on the driven output
 xcf1 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit, cfb of 4 units
