@@ -19,9 +19,9 @@ xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 iunit 0 unit pwl(0 0 {light} 0 {light+10n} 10n)
 runit unit 0 1T
 
-* frame pins as the sequencer drives them: ctia release, clamp 0.9 us later,
+* frame pins as the sequencer drives them: ctia release, clamp 0.7 us later,
 * smp opening 20 us after the clamp
-vrsti rsti_a 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0)
+vrsti rsti_a 0 pwl(0 {vdd} 0.3u {vdd} 0.301u 0)
 vrsts rsts_a 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 vsmp smp_a 0 pwl(0 {vdd} 21u {vdd} 21.001u 0)
 vcs0 cs0_a 0 {sel0 * vdd}
@@ -81,7 +81,7 @@ alterparam sel0 = 0
 alterparam sel1 = 0
 alterparam sel2 = 0
 alterparam sel3 = 0
-alterparam light = 0.05e-6
+alterparam light = 0.2e-6
 let stage = 0
 while stage < 3
   let gain = 2 ^ stage

@@ -13,8 +13,8 @@ xpad PHOTO IN VDD 0 det_pad
 xchan VDD 0 IN VREF VREFS IBIAS OUT rst_i rst_s smp cs0 cs1 cs2 cs3 gb gc channel
 xadc OUT 0 adc
 
-* ctia released at 0.6 us, gain stage and driver 0.9 us later
-vrsti rsti_a 0 pwl(0 {vdd} 0.6u {vdd} 0.601u 0)
+* ctia released at 0.8 us, gain stage and driver 0.7 us later
+vrsti rsti_a 0 pwl(0 {vdd} 0.8u {vdd} 0.801u 0)
 vrsts rsts_a 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
 vhigh high_a 0 {vdd}
 vlow low_a 0 0

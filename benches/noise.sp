@@ -43,8 +43,8 @@ cw_bias3 ib_drv 0 10f
 
 * logic pins
 * dc levels hold the integrate state at N = 1 and 4x; the waveforms run one
-* window as the sequencer does: ctia release, clamp 0.9 us later, sample 20 us later
-vrst_i rst_i_a 0 dc 0 pwl(0 {vdd} 1.6u {vdd} 1.601u 0)
+* window as the sequencer does: ctia release, clamp 0.7 us later, sample 20 us later
+vrst_i rst_i_a 0 dc 0 pwl(0 {vdd} 1.8u {vdd} 1.801u 0)
 vrst_s rst_s_a 0 dc 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0)
 vsmp smp_a 0 dc {vdd} pwl(0 {vdd} 22.5u {vdd} 22.501u 0)
 vgb gb_a 0 dc {vdd}

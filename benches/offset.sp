@@ -28,8 +28,8 @@ cw_bias1 ib_ctia 0 10f
 cw_bias2 ib_gain 0 10f
 cw_bias3 ib_drv 0 10f
 
-* ctia reset released at 0.6 us, the window opens at 1.5 us
-vrst_i rst_i_a 0 pwl(0 {vdd} 0.6u {vdd} 0.601u 0)
+* ctia reset released at 0.8 us, the window opens at 1.5 us
+vrst_i rst_i_a 0 pwl(0 {vdd} 0.8u {vdd} 0.801u 0)
 vrst_s rst_s_a 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
 vsmp smp_a 0 {vdd}
 xpin1 rst_i_a rst_i VDD 0 logic_pin

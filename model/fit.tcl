@@ -9,7 +9,7 @@ set window 20e-6
 set full_scale 0.8
 
 # frame timing from cycle 15 of a frame, s
-set release 0.1e-6
+set release 0.3e-6
 set clamp 1.0e-6
 set sample 21.0e-6
 set hold 22.4e-6
@@ -71,7 +71,7 @@ proc probe {name node reference times} {
 
 # fit runs
 
-set x_times {0.05e-6 1.0e-6 3.0e-6 5.5e-6 11e-6 20.5e-6 21.0e-6}
+set x_times {0.25e-6 1.0e-6 3.0e-6 5.5e-6 11e-6 20.5e-6 21.0e-6}
 set g_times {0.95e-6 11e-6 20.5e-6 21.0e-6 22.4e-6}
 set o_times {0.95e-6 11e-6 20.5e-6 22.4e-6}
 set ramp_times {}
@@ -228,7 +228,7 @@ foreach name {up1 up4 down4} {
 
 # ctia: reset level, release step, leakage and lag from the dark and lit frames at 1x
 set params [dict create vref $vref vrefs $vrefs in_cap 1.3e-12]
-set ctia_offset [at 1 0 x 0.05e-6]
+set ctia_offset [at 1 0 x 0.25e-6]
 set leak_slope [expr {([at 1 0 x 20.5e-6] - [at 1 0 x 5.5e-6]) / 15e-6}]
 set reset_step [expr {[at 1 0 x 3.0e-6] - $ctia_offset - $leak_slope * (3.0e-6 - $release)}]
 set early [expr {[at 1 1 x 5.5e-6] - [at 1 0 x 5.5e-6]}]

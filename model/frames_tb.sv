@@ -52,8 +52,8 @@ module frames_tb;
                 gb = gain >= 2;
                 gc = gain >= 4;
             end
-            #100 rst_i = 1'b0;
-            #900 rst_s = 1'b0;
+            #300 rst_i = 1'b0;
+            #700 rst_s = 1'b0;
             #20000 smp = 1'b0;
             frame++;
         end

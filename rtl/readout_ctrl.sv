@@ -20,7 +20,7 @@ module readout_ctrl (
     localparam logic [7:0] VALID_RISE = 8'd4;
     localparam logic [7:0] VALID_FALL = 8'd14;
     localparam logic [7:0] STAGE_RESET = 8'd15;
-    localparam logic [7:0] CTIA_RELEASE = 8'd16;
+    localparam logic [7:0] CTIA_RELEASE = 8'd18;
     localparam logic [7:0] STAGE_RELEASE = 8'd25;
     localparam logic [1:0] BLANK_FRAMES = 2'd3;
 

@@ -54,7 +54,7 @@ expect "smp opening to valid falling at code 3 and 4x" [cycles $t_lit3 $valid_li
 expect "smp opening to valid rising" [cycles $t_dark_a $valid_first] 4
 expect "smp opening to rst_i rising" [cycles $smp_first $rst_i_rise] 1
 expect "smp opening to rst_s rising" [cycles $smp_first $rst_s_rise] 15
-expect "rst_i release to rst_s release" [cycles $rst_i_first $rst_s_first] 9
+expect "rst_i release to rst_s release" [cycles $rst_i_first $rst_s_first] 7
 set times [list $t_blank $t_dark_a $t_full $t_dark_b $t_dark4 $t_lit4 $t_dark3 $t_lit3]
 foreach earlier [lrange $times 0 end-1] later [lrange $times 1 end] {
     expect "frame" [cycles $earlier $later] 225
@@ -63,7 +63,7 @@ if {$valid_first < $t_blank} {
     error "sequence: valid rose before three blank frames had passed"
 }
 foreach step [list $step1 $step2 $step3 $step4 $step5] smp [list $t_dark_a $t_full $t_dark4 $t_lit4 $t_dark3] {
-    if {$step < $smp + 150e-9 || $step > $smp + 1.5e-6} {
+    if {$step < $smp + 150e-9 || $step > $smp + 1.7e-6} {
         error "photocurrent step at $step s lies outside the ctia reset after $smp s"
     }
 }

@@ -229,7 +229,7 @@ module channel_tb;
         if (running) begin
             if (smp !== (cycle >= 15))
                 fail($sformatf("smp is %b", smp));
-            if (rst_i !== (cycle >= 1 && cycle <= 15))
+            if (rst_i !== (cycle >= 1 && cycle <= 17))
                 fail($sformatf("rst_i is %b", rst_i));
             if (rst_s !== (cycle >= 15 && cycle <= 24))
                 fail($sformatf("rst_s is %b", rst_s));
@@ -386,7 +386,7 @@ module channel_tb;
 
     int  latching [0:6] = '{223, 224, 0, 1, 14, 15, 16};
     real near [0:5] = '{-0.6, -0.25, -0.05, 0.05, 0.25, 0.6};
-    int  reset_at [0:14] = '{0, 1, 3, 4, 8, 13, 14, 15, 16, 20, 24, 25, 120, 223, 224};
+    int  reset_at [0:14] = '{0, 1, 3, 4, 8, 13, 14, 15, 17, 18, 24, 25, 120, 223, 224};
     real reset_offset [0:4] = '{0.0, 0.3, -0.3, 50.0, 0.05};
 
     initial begin

@@ -58,7 +58,7 @@ module readout_ctrl_tb;
                 fail("frame longer than 225 cycles");
             if (smp !== (cycle >= 15))
                 fail($sformatf("smp is %b", smp));
-            if (rst_i !== (cycle >= 1 && cycle <= 15))
+            if (rst_i !== (cycle >= 1 && cycle <= 17))
                 fail($sformatf("rst_i is %b", rst_i));
             if (rst_s !== (cycle >= 15 && cycle <= 24))
                 fail($sformatf("rst_s is %b", rst_s));

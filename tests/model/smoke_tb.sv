@@ -19,8 +19,8 @@ module smoke_tb;
         rst_i = 1'b1;
         rst_s = 1'b1;
         smp = 1'b1;
-        #1600 rst_i = 1'b0;
-        #900 rst_s = 1'b0;
+        #1800 rst_i = 1'b0;
+        #700 rst_s = 1'b0;
         #20000 smp = 1'b0;
         #1400 change = out - 0.45;
     endtask
