@@ -111,3 +111,6 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - model_sweep_slope
      - gain stage and ctia, through the model
      - model at tt, ss_hot, ff_hot and ff_hot_low
+   * - ctia_release_carry
+     - readout_ctrl
+     - frame at every corner

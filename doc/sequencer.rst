@@ -53,10 +53,12 @@ readout_ctrl (rtl/readout_ctrl.sv) runs the channel's frame from the 10 MHz cloc
      - VALID high (it falls 100 ns before RST_S)
    * - 15
      - RST_S asserted, SMP closed, GB and GC take the shadow's gain
-   * - 20
+   * - 18
      - RST_I released
    * - 25
      - RST_S released, the window starts
+
+RST_I is released 0.7 us before RST_S, so that the CTIA's lag behind the ramp has mostly built up when the clamp is taken. The lag is longest at code 0, where the loop has its least feedback factor (331 ns at ff_hot_low), and a release only 0.5 us ahead left about a fifth of it inside the window, -0.37 % of the code 0 slope. RST_I must not be released before cycle 18, because RST_S at cycle 15 kicks the CTIA in reset through the sampling capacitors by up to 20 mV after a full-scale frame, and the kick takes 0.3 us to settle. A release at cycle 16 carried 0.09 to 0.62 % of full scale into the next frame (frame bench, carry_pct).
 
 CSEL and GSEL pass through a two-flop synchroniser. At cycle 1 the shadow register loads the word taken at the edges that start cycles 223 and 224, and only if the two samples are equal. Otherwise it keeps its word, so a frame always runs one whole requested word. CS follows the shadow at cycle 1 and GB and GC at cycle 15, while each stage is in reset.
 
@@ -92,7 +94,7 @@ Note that a word whose bits move within 1 ns of both the cycle 223 and cycle 224
 Results
 -------
 
-From ``signoff sim signoff/readout.toml logic`` of commit 79ff6fe (the bench has no corners and signoff reports it at tt):
+From ``signoff sim signoff/readout.toml logic`` of commit ac0e96b (the bench has no corners and signoff reports it at tt):
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +108,7 @@ From ``signoff sim signoff/readout.toml logic`` of commit 79ff6fe (the bench has
    * - reset_tb
      - 0 unknowns in 805 clock edges
 
-tests/logic.test applies each planted bug below to a copy of rtl/ and checks that logic.tcl reports failures, and for the four that change the held output that channel_tb's read fails on its own. It also checks that units 0.5 % large fail every lit read and units 0.05 % large pass, and that a missing model or parameter file, a garbled parameter file, a compile error and a missing figure line fail. The figures below are from ``tclsh benches/logic.tcl`` on patched copies of commit 79ff6fe.
+tests/logic.test applies each planted bug below to a copy of rtl/ and checks that logic.tcl reports failures, and for the four that change the held output that channel_tb's read fails on its own. It also checks that units 0.5 % large fail every lit read and units 0.05 % large pass, and that a missing model or parameter file, a garbled parameter file, a compile error and a missing figure line fail. The figures below are from ``tclsh benches/logic.tcl`` on patched copies of commit ac0e96b.
 
 .. list-table::
    :header-rows: 1
@@ -116,8 +118,8 @@ tests/logic.test applies each planted bug below to a copy of rtl/ and checks tha
      - failures
      - held outputs off
    * - rst_s_before_rst_i
-     - RST_S released at cycle 19
-     - 4309
+     - RST_I released at cycle 26, a cycle after RST_S
+     - 6848
      - 508 of 551
    * - logic_gain_doubled
      - 2x requests run at 4x
