@@ -80,4 +80,4 @@ The frame bench of commit 03bfa96 then showed that the release at cycle 16 had m
 
 With the release at cycle 16 alone the row was still missed at ss_hot, ff_hot and ff_hot_low, always at code 0 and 4x. With the trim it is met at every corner, and the worst setting is code 0 at 1x. What remains at code 0 is the CTIA's finite gain, the code 0 capacitance against the kit unit and about 12 % of the CTIA's lag (e^(-0.7 / 0.331) at ff_hot_low), which every stage gain shares.
 
-stage_gain_match read 0.453 % (ss_hot, sample 7) in the run of the results table in README.md, before either change. With the release at cycle 16 and the trim, ``signoff sim signoff/readout.toml gains --corner CORNER -j 1`` (10 mismatch samples) read at most 0.167 % (ss_cold, sample 2) over tt, ss_cold, ss_hot and ff_hot, and the held 4x gain at tt lay between +0.08 and +0.13 % of nominal, so the trim does not overshoot into an error of the other sign.
+stage_gain_match read 0.453 % (ss_hot, sample 7) in the run of the results table in README.md, before either change. At commit ac0e96b, ``signoff sim signoff/readout.toml gains --corner CORNER -j 1`` (10 mismatch samples) reads at most 0.165 % (ss_cold, sample 2) over tt, ss_cold, ss_hot and ff_hot. The held 4x gain lies between +0.081 and +0.127 % of nominal at tt and between +0.012 and +0.055 % at ff_hot, so the trim does not overshoot into an error of the other sign.
