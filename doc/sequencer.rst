@@ -119,7 +119,7 @@ tests/logic.test applies each planted bug below to a copy of rtl/ and checks tha
      - held outputs off
    * - rst_s_before_rst_i
      - RST_I released at cycle 26, a cycle after RST_S
-     - 6848
+     - 5573
      - 508 of 551
    * - logic_gain_doubled
      - 2x requests run at 4x
