@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, against the specification alone (D1 to D11). The first cut was reviewed again from its netlists, decks and run folders, with short scratch simulations and one run of every bench at four crossings of the specification's ranges (R1 to R9). Each finding below was fixed in the plan and, where it applies, in the circuits, the benches and the sequencer. The last column names the row, figure or test that covers it now, and says so where the cover is still to come.
+The plan was reviewed before design work by reading and hand calculation, against the specification alone (D1 to D11). The first cut was reviewed again from its netlists, decks and run folders, with short scratch simulations and one run of every bench at four crossings of the specification's ranges (R1 to R9). M1 was found by the real-number model's sweep over the gain settings, and its fix moved one edge of the plan's frame table. That change was reviewed in the same way, by reading and hand calculation against the specification and the plan alone (M2 to M4). Each finding below was fixed in the plan and, where it applies, in the circuits, the benches and the sequencer. The last column names the row, figure or test that covers it now, and says so where the cover is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -46,17 +46,17 @@ The plan was reviewed before design work by reading and hand calculation, agains
      - Unsynchronised CSEL and GSEL latched at cycles 1 and 15 can give a setting never requested, or 0000 and 1111 on the latching edge.
      - serious
      - Two-flop synchroniser, one shadow register loaded at cycle 1 with a word equal on two successive cycles; CS from it at cycle 1, GB and GC at cycle 15.
-     - logic_tests: tests/logic/readout_ctrl_tb.sv writes codes at cycle 8, on the latching edge and at cycle 15, and toggles them every cycle across the latch. Every frame's code and gain must be a word that was written, whole.
+     - logic_tests: tests/logic/readout_ctrl_tb.sv writes codes at cycle 8, on the latching edge and at cycle 15, and toggles them every cycle across the latch. Every frame's code and gain must be a word that was written, whole. tests/logic/channel_tb.sv changes the pins at every cycle position, on the latching edges and within 0.6 ns of them, with the real-number model behind the sequencer, and checks every held output against the setting that its window was loaded with. The planted slips logic_mixed_setting and logic_unfiltered_select are caught.
    * - D8
      - VALID falling on the edge that asserts RST_S costs 7.5 mV for 0.1 ns of skew.
      - serious
      - VALID high for cycles 4 to 13, falling 100 ns before RST_S.
-     - logic_tests checks VALID in cycles 4 to 13 of every frame. The frame post checks VALID 4 and 14 cycles after SMP opens and samples the output at VALID's falling edge.
+     - logic_tests checks VALID in cycles 4 to 13 of every frame, and channel_tb reads the model's output at VALID's falling edge as the ADC does. The frame post checks VALID 4 and 14 cycles after SMP opens and samples the output at VALID's falling edge.
    * - D9
      - The first frame after power-up is marked valid while VREF settles through 50 ohm and 100 nF.
      - serious
      - VALID low for the first three frames after RST_N is released.
-     - logic_tests checks VALID low in the first three frames after each release, also after a reset in mid-frame. The frame bench ramps VDD, VREF and VREFS together, and its post fails if VALID rises before the third blank frame ends.
+     - logic_tests checks VALID low in the first three frames after each release, also after resets at 15 cycle positions in channel_tb. The frame bench ramps VDD, VREF and VREFS together, and its post fails if VALID rises before the third blank frame ends.
    * - D10
      - The driver slew budget left out Cc and the feedback network.
      - minor
@@ -111,4 +111,24 @@ The plan was reviewed before design work by reading and hand calculation, agains
      - The detector has no shunt resistance or dark current, the pad junction has no shot noise and VREF is noiseless.
      - minor
      - The datasheet states the detector assumptions and the VREF noise density that the read noise allows.
-     - Not covered: the datasheet is not written yet, and it is listed in signoff/pending.
+     - The noise bench prints the read noise that 1 nV/rtHz of white noise at VREF and at VREFS would add, from their transfer in both sampling states (vref_e_per_nv, vrefs_e_per_nv, tested in tests/posts.test). doc/datasheet.rst states the detector assumptions, hand estimates for a shunt and a dark current, and the density that each reference pin may carry at every corner.
+   * - M1
+     - The model sweep over the 48 gain settings read -1.40 % of held slope at code 0 and 4x at ff_hot_low (-1.05 % at tt) against the project's 1 % row. At code 0 the CTIA's loop lag (331 ns, the least feedback factor against the 12 pF load) had not built up when the clamp came 0.5 us after the CTIA's release, and the 4x stage's lag frozen at SMP (67 ns) and its finite gain each took a few tenths of a percent more.
+     - serious
+     - RST_I is released at cycle 18, 0.7 us before the clamp, which changes the plan's frame table. It may not come earlier, because RST_S at cycle 15 kicks the CTIA in reset through Cs and a release at cycle 16 carried up to 0.62 % of full scale into the next frame. The 2x and 4x Cs groups of gain_net carry trims of +0.2 % and +0.45 % against their loops' held lag and finite gain.
+     - model_sweep_slope, model_agreement and model_sweep_inl (model bench, five corners); frame.carry_pct; stage_gain_match on both sides of nominal; logic_tests with the frame table at cycle 18. doc/failures/model_sweep_slope.rst and doc/failures/ctia_release_carry.rst record the attempts.
+   * - M2
+     - The plan's headroom table leaves the CTIA output at most 1.27 V at 1.71 V (two PMOS at the top need 0.44 V). With 0.7 us of integration before the clamp, 1x full scale needs 0.8 V x 20.7 / 20 = 0.828 V of CTIA swing, so the peak reaches about 1.278 V at ss_cold, 8 mV over, and more with the CTIA's offset.
+     - serious
+     - No change. The ceiling of the transistor CTIA is higher than the plan's estimate: the model bench's fit gives a swing up to 1.409 V at ss_cold and 1.405 V at ss_hot, with an open-loop gain of 2355 at 1.309 V at ss_cold (545 at 1.305 V at ss_hot). inl, which takes 0.8 V of driver swing at 1x from the clamp, reads 0.039 %FS at worst (ss_hot) against 0.2 %FS.
+     - inl at every corner, ss_cold and ff_hot_low included; model_agreement at 10 nA; the fitted swing and open-loop gain printed by the model bench at each corner.
+   * - M3
+     - Charge that saturates the CTIA before the clamp is lost to the window, so a large overload reads low and, above about 29 times full scale at 1x (ss_cold, hand estimate), dark. The longer pre-clamp time lowers that threshold from about 41 times.
+     - minor
+     - Stated in the datasheet. No row of the specification covers overload, and it was not simulated.
+     - doc/datasheet.rst, Not characterised.
+   * - M4
+     - The clamp removes the CTIA reset kT/C only as far as the CTIA has settled from its release, so about exp(-0.7 us / tau) of it stays in the window, 72 e- at ff_hot_low by the plan's 600 e-. No .noise state sees it.
+     - minor
+     - The datasheet reports the part left in the window beside the reset kT/C at each corner, with tau the CTIA's lag at code 0 fitted by the model bench: 32 to 91 e-, which would bring the worst read noise from 351.7 e- to 363 e- if it were counted. The specification excludes the reset kT/C from the row.
+     - doc/datasheet.rst, Noise, from reset_noise_e of the noise bench and ctia_lag_0 of the model bench in the same run.

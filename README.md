@@ -2,7 +2,7 @@
 
 A low-noise photocurrent readout channel for a SKY130 microcontroller. It reads an external InGaAs photodiode through a pad, integrates its current on a capacitive transimpedance amplifier (CTIA), amplifies the change by 1, 2 or 4 in a switched-capacitor stage that also holds it, and drives the held voltage into the 5 pF sampling capacitor of the on-chip ADC. It runs from one 1.71 to 1.89 V supply on sky130 1.8 V devices and cap_mim_m3_1 capacitors, and a SystemVerilog sequencer runs reset, integration and sampling.
 
-The CTIA integrates on 1 to 16 units of 0.25 pF. The units that a gain code leaves out of the feedback path are switched onto the CTIA output as load, so the amplifier's noise bandwidth narrows as its gain rises. ctia_ota also carries 12 pF of MIM at its output at every code, which sets most of that bandwidth, so the switched units now lower the read noise at the highest gain by about 4 % (table below). The CTIA and gain-stage arrangement descends from the interface CTIA and sensitivity-adjustment stage of Lee, Park, Lee and Kim, "Design of a Prototype 64-Channel ROIC for SWIR Imaging Sensor Applications", Section II (Circuit Implementation).
+The CTIA integrates on 1 to 16 units of 0.25 pF. The units that a gain code leaves out of the feedback path are switched onto the CTIA output as load, so the amplifier's noise bandwidth narrows as its gain rises. ctia_ota also carries 12 pF of MIM at its output at every code, which sets most of that bandwidth, so the switched units now lower the read noise at the highest gain by about 4 % (doc/datasheet.rst, Noise). The CTIA and gain-stage arrangement descends from the interface CTIA and sensitivity-adjustment stage of Lee, Park, Lee and Kim, "Design of a Prototype 64-Channel ROIC for SWIR Imaging Sensor Applications", Section II (Circuit Implementation).
 
 ```
  detector  pad            CTIA                     gain stage, S/H            driver             ADC
@@ -18,55 +18,51 @@ The CTIA integrates on 1 to 16 units of 0.25 pF. The units that a gain code leav
 
 ## Results
 
-Worst figure over the corners tt, ss_cold, ss_hot, ff_hot and ff_hot_low, and over the mismatch samples where a row has them, from spec/values.csv of `.ci/run` on a clean clone of commit bad5b52 (2026-12-23; the run of commit f258501 gave the same figures). The bank bench was loaded by the gain stage and driver after that run, and its figure here is from `signoff sim signoff/core.toml bank --corner tt` of the commit that did so (0.465 % before). ctia_ota and int_bank are drawn and every bench simulates their extracted netlists; bias, gain_ota, gain_net, drv_ota and drv_net are schematics with estimated wire loads (signoff words every such verdict "on the schematic"). Read noise is an estimate from .noise in the two sampling states, since ngspice has no periodic noise analysis.
+doc/datasheet.rst is the integrator's reference manual, with the pins, timing, operating conditions, electrical characteristics at every corner and the main curves. The table below gives the worst figure over the corners tt, ss_cold, ss_hot, ff_hot and ff_hot_low, and over the mismatch samples where a row has them, from spec/values.csv of `signoff run` on both configurations in `make test` on a clean clone of commit 07bfa48 (2026-12-23). ctia_ota and int_bank are drawn and every bench simulates their extracted netlists; bias, gain_ota, gain_net, drv_ota and drv_net are schematics with estimated wire loads (signoff words every such verdict "on the schematic"). Read noise is an estimate from .noise in the two sampling states, since ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| read_noise, 0.25 pF and 4x | at most 400 e- | 352.9 e- | ff_hot_low |
-| read_noise_stretch | at most 250 e- | 352.9 e-, missed (stretch, gates nothing) | ff_hot_low |
-| inl, 0.8 V at 0.25 pF and 1x | at most 0.2 %FS | 0.033 %FS | ss_hot |
-| slope_match, 16 codes, 10 samples | at most 1 % | 0.835 % | ff_hot, sample 6 |
-| stage_gain_match, held 1x 2x 4x, 10 samples | at most 1 % | 0.453 % | ss_hot, sample 7 |
-| bias_error, 3 sigma of 30 samples | within 15 mV | -5.29 mV | ff_hot |
+| read_noise, 0.25 pF and 4x | at most 400 e- | 351.7 e- | ff_hot_low |
+| read_noise_stretch | at most 250 e- | 351.7 e-, missed (stretch, gates nothing) | ff_hot_low |
+| inl, 0.8 V at 0.25 pF and 1x | at most 0.2 %FS | 0.039 %FS | ss_hot |
+| slope_match, 16 codes, 10 samples | at most 1 % | 0.820 % | ff_hot, sample 6 |
+| stage_gain_match, held 1x 2x 4x, 10 samples | at most 1 % | 0.165 % | ss_cold, sample 2 |
+| bias_error, 3 sigma of 30 samples | within 15 mV | -5.30 mV | ff_hot |
 | settle, 0.8 V into 5 pF to 1 mV, with the ADC kicks | at most 250 ns | 203.7 ns | ff_hot_low |
 | power | at most 1.4 mW | 0.917 mW | tt |
-| function_tt, against 0.25 pF | within 2 % | -1.005 % | tt |
-| function_corners, against a kit unit | within 2 % | -1.357 % | ff_hot_low |
+| function_tt, against 0.25 pF | within 2 % | -0.549 % | tt |
+| function_corners, against a kit unit | within 2 % | -0.782 % | ff_hot |
 | ctia_stable, 112 states | at least 60 deg | 68.5 deg | ff_hot |
 | gain_stable | at least 60 deg | 71.3 deg | ff_hot |
 | driver_stable | at least 60 deg | 69.1 deg | ff_hot |
+| model_agreement, 2.5, 5 and 10 nA at N = 1 and 1x | at most 1 % | 0.115 % | ss_hot |
+| model_sweep_slope (project row), 48 settings on the fitted model | at most 1 % | 0.824 % | ff_hot, code 0 at 1x |
+| model_sweep_inl (project row), 48 settings on the fitted model | at most 0.2 %FS | 0.0059 %FS | ff_hot_low |
 | logic_tests | 0 failures | 0 | Icarus |
 | logic_reset | 0 unknowns | 0 | Icarus |
+| logic_setup, slow and fast, 5 % derate | at least 0 ns | 68.03 ns | OpenROAD flow |
+| logic_hold, slow and fast, 5 % derate | at least 0 ns | 0.124 ns | OpenROAD flow |
+| logic_routed | 0 violations | 0 | OpenROAD flow |
 | ctia_ota_stable (signoff/core.toml) | at least 60 deg | 68.5 deg | ff_hot |
-| int_bank_match (signoff/core.toml), 10 samples | at most 1 % | 0.527 % | tt, sample 6 |
-| model_agreement, logic_setup, logic_hold, logic_routed | | not measured, listed in signoff/pending | |
+| int_bank_match (signoff/core.toml), 10 samples | at most 1 % | 0.514 % | tt, sample 6 |
 
-The last lines of that run were `SIGNOFF OPEN core` and `SIGNOFF OPEN readout`: every open item is in signoff/pending, and nothing is signed off. signoff/core.toml passes drc, lvs and pex on both drawn blocks. Its planted fault bank_units_exchanged is not caught and is listed, because an exchange of two identical units between groups leaves the netlist unchanged. The model, the bench around it, the OpenROAD flow and the datasheet are not built yet.
+The last lines of that run were `SIGNOFF OPEN core` and `SIGNOFF PASS readout`. Every row is met at every corner it is held at, and every planted fault of signoff/readout.toml is caught. signoff/core.toml stays open on one item of signoff/pending, the planted fault bank_units_exchanged, which no check can catch because an exchange of two identical units between groups leaves the extracted netlist unchanged.
 
-Read noise by corner and the breakdown by block, from the noise bench of the same run:
+The read noise by corner, with the figure for the unused units disconnected, the reset kT/C reported beside it and the breakdown by block, is in the datasheet. At the worst corner the CTIA sinks make 193 e-, the gain stage 165 e-, the CTIA input pair 140 e- and the driver 131 e-.
 
-| Corner | read_noise_e | read_noise_bare_e (unused units disconnected) | reset_noise_e (excluded) |
-|---|---|---|---|
-| tt | 296.4 | 310.0 | 694.1 |
-| ss_cold | 265.2 | 276.1 | 611.9 |
-| ss_hot | 339.3 | 353.7 | 771.4 |
-| ff_hot | 333.2 | 348.1 | 757.7 |
-| ff_hot_low | 352.9 | 367.0 | 753.0 |
-
-| Block at ff_hot_low | e- rms |
-|---|---|
-| CTIA input pair | 140.6 |
-| CTIA sinks | 193.5 |
-| rest of ctia_ota | 106.2 |
-| int_bank | 54.1 |
-| gain stage | 166.0 |
-| driver | 132.2 |
-| bias | 27.9 |
-| pad | 85.2 |
-
-The frame bench runs the whole channel under readout_ctrl in d_cosim: supply and references ramp together over 10 us, RST_N is released at 20 us, three blank frames pass, then a dark frame, a full-scale frame (10 nA, code 0, 1x), a dark frame, a dark and a lit frame at code 0 and 4x (2.5 nA), and a dark and a lit frame at code 3 and 4x (6.25 nA). The ADC is a kit transmission gate driven from VALID and 5 pF, precharged between samples to the end of the range away from the next held output, so OUT takes the kick of every sample. The output is held at VALID's falling edge, and each lit frame is referred to the dark frame at the same code and gain. At tt in that run the held outputs were 0.4613 V for the last blank frame, 0.4614 V dark and 1.2560 V at full scale; carry_pct (the second dark frame against the first, in percent of full scale) was 0.058 %, and drift_mv (the last blank frame against the first valid dark frame) was -0.012 mV. doc/frame.png is drawn from that run.
+The frame bench runs the whole channel under readout_ctrl in d_cosim: supply and references ramp together over 10 us, RST_N is released at 20 us, three blank frames pass, then a dark frame, a full-scale frame (10 nA, code 0, 1x), a dark frame, a dark and a lit frame at code 0 and 4x (2.5 nA), and a dark and a lit frame at code 3 and 4x (6.25 nA). The ADC is a kit transmission gate driven from VALID and 5 pF, precharged between samples to the end of the range away from the next held output, so OUT takes the kick of every sample. The output is held at VALID's falling edge, and each lit frame is referred to the dark frame at the same code and gain. carry_pct (the second dark frame against the first, in percent of full scale) was 0.058 % at tt and 0.069 % at worst (ff_hot), and drift_mv (the last blank frame against the first valid dark frame) -0.012 mV at tt. doc/frame.png is drawn from the tt run.
 
 ![frame bench at tt](doc/frame.png)
+
+## Model and sweep
+
+model/channel_model.sv is a real-number SystemVerilog model of the channel that runs in Icarus: the CTIA integrating on the fitted capacitance of each code with its level-dependent open-loop gain, lag, leakage, release step and swing limits, the clamp, the gain stage's held gain, lag and pedestals at 1x, 2x and 4x, and the driver. It reads its parameters from a text file of `name value` lines (`+params=FILE`, model/nominal.params by default), and a missing, unknown or garbled entry stops it. The model bench (model/fit.tcl, a command bench of signoff/readout.toml) simulates the channel's blocks at each corner through signoff's netlist, fits the parameters, runs the model and the transistor channel at 2.5, 5 and 10 nA at N = 1 and 1x and prints err_pct, then sweeps the fitted model over all 48 gain settings and prints the worst slope error and INL, which two project rows hold to the specification's 1 % and 0.2 %FS. `make sweep` runs it at every corner and writes every setting's figures to doc/sweep.rst (last run at commit df0d341), and doc/sweep.png plots them.
+
+The sweep first read -1.40 % at code 0 and 4x at ff_hot_low. The CTIA's lag at code 0 had not built up when the clamp came 0.5 us after its release, and the 4x loop's held lag and finite gain added to it. RST_I is now released at cycle 18, 0.7 us before the clamp, and the 2x and 4x Cs groups carry trims of +0.2 % and +0.45 % (doc/failures/model_sweep_slope.rst, doc/failures/ctia_release_carry.rst, review finding M1).
+
+## Sequencer and flow
+
+rtl/readout_ctrl.sv is checked by three Icarus testbenches (doc/sequencer.rst): the frame table alone, the sequencer with the model behind it, which changes codes and gains at every cycle position and on the latching edges and checks every held output against G I T / (N C), and the reset test, which fails on any unknown output. Six planted slips in the sequencer (tests/faults/) are caught by logic_tests in signoff, and tests/logic.test applies them too. flow/run.tcl takes readout_ctrl through the stock OpenROAD flow on sky130hd with the slow and fast libraries, a 5 % derate and the constraints of flow/constraint.sdc, and prints the worst setup and hold slack and the routing and DRC violations.
 
 ## Layout
 
@@ -111,31 +107,33 @@ readout_ctrl takes clk (10 MHz), rst_n (asserted asynchronously, released on the
 | 1 | RST_I asserted; the shadow register takes the synchronised CSEL and GSEL if they were equal on two successive cycles, and CS takes its code |
 | 4 to 13 | VALID high, from the fourth frame after reset |
 | 15 | RST_S asserted, SMP closed, GB and GC take the shadow's gain |
-| 20 | RST_I released |
+| 18 | RST_I released, 0.7 us before the clamp |
 | 25 | RST_S released; the 200-cycle window starts |
 
 ## Bench CPU time
 
-CPU seconds of one run at tt, from `/usr/bin/time signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` on a clean clone of commit 3a0888c with the layouts built, each including about 1 s of signoff's own start-up. The benches have not changed since. The whole `.ci/run` of commit bad5b52 took 13 min 49 s of wall time and 89 min of CPU on 8 cores, against the 30 minutes of wall time that CI aims at.
+CPU seconds of one run at tt, from `/usr/bin/time signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` with the layouts built, each including about 1 s of signoff's own start-up. The figures for frame, ctia_loop, core_loop, gains, bank, gain_loop, offset, settle and driver_loop are from a clean clone of commit 3a0888c, and those benches have changed since only in their frame timing and the gain stage's trims. inl, noise and logic were timed again at commit cd75035 and the model bench at commit d17b9f9. The flow bench was timed with `/usr/bin/time -v signoff sim signoff/readout.toml flow` (1 min 30 s of wall time on two cores). The whole `make test` of commit 07bfa48 took 19 min 50 s of wall time on 8 cores, against the 30 minutes that CI aims at.
 
 | Bench | Configuration | CPU at tt | Runs in CI |
 |---|---|---|---|
 | frame | readout | 185 s | 5 |
 | ctia_loop | readout | 150 s | 5 |
+| flow | readout | 119 s | 1 |
 | core_loop | core | 94 s | 5 |
+| model | readout | 82 s | 5, and 5 more under the seven-unit fault |
 | gains | readout | 49 s | 40 |
-| noise | readout | 26 s | 5 |
-| bank | core | 23 s (with the gain stage as load, from the `signoff sim` run of the results table) | 10, and 10 more under the seven-unit fault |
+| noise | readout | 34 s | 5 |
+| bank | core | 23 s (with the gain stage as load) | 10, and 10 more under the seven-unit fault |
 | gain_loop | readout | 15 s | 5, and 5 more under its planted fault |
-| inl | readout | 8.6 s | 5 |
+| inl | readout | 12.6 s | 5 |
 | offset | readout | 7.9 s | 120 |
+| logic | readout | 5.6 s | 1, and six more under the planted sequencer slips |
 | settle | readout | 4.7 s | 5 |
 | driver_loop | readout | 3.6 s | 5 |
-| logic | readout | 1.3 s | 1, and once more under its planted fault |
 
 ## Layout of the project
 
-cells/ holds one block a file (leaves bias, ctia_ota, int_bank, gain_ota, gain_net, drv_ota and drv_net, which signoff lists as cells, and the parents ctia, gain_stage, driver and channel), layout/ the Magic scripts of the drawn blocks and the extraction, benches/ the ngspice decks with their Tcl post-processing and benches/lib/measure.tcl, rtl/ the sequencer, tests/ the unit tests, the logic testbenches and the planted faults, signoff/ the two configurations (readout.toml of kind models, core.toml of kind analog), the locked limits and the pending list, crossings/ the configuration and script of the crossings, and doc/ the review table (doc/design_review.rst), the crossings record and one note for each design failure met (doc/failures/, indexed in doc/failures.rst).
+cells/ holds one block a file (leaves bias, ctia_ota, int_bank, gain_ota, gain_net, drv_ota and drv_net, which signoff lists as cells, and the parents ctia, gain_stage, driver and channel), layout/ the Magic scripts of the drawn blocks and the extraction, benches/ the ngspice decks with their Tcl post-processing and benches/lib/measure.tcl, rtl/ the sequencer, model/ the real-number model, its nominal parameters, the model bench and the sweep's report writer, flow/ the OpenROAD flow's configuration, constraints and script, tests/ the unit tests, the logic testbenches and the planted faults, signoff/ the two configurations (readout.toml of kind models, core.toml of kind analog), the locked limits and the pending list, crossings/ the configuration and script of the crossings, and doc/ the datasheet (doc/datasheet.rst) with its plots and their generators, the sequencer reference (doc/sequencer.rst), the sweep record (doc/sweep.rst), the review table (doc/design_review.rst), the crossings record and one note for each design failure met (doc/failures/, indexed in doc/failures.rst).
 
 ## Commands
 
@@ -143,10 +141,18 @@ cells/ holds one block a file (leaves bias, ctia_ota, int_bank, gain_ota, gain_n
 |---|---|
 | `make` | builds the sequencer and the layouts and runs the whole channel at the typical corner under it (the frame bench), then prints the held outputs |
 | `make layout` | draws int_bank and ctia_ota in Magic, checks their DRC and writes their extracted netlists into build/layout |
-| `make test` | unit tests of the measurement and extraction code, sequencer lint, the layouts, then `signoff run` on every configuration in signoff/ |
+| `make test` | unit tests of the measurement, extraction, model and flow code and the sequencer's planted slips, sequencer lint, the layouts, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | every analog bench at the four crossings, written to doc/crossings.rst (outside CI) |
+| `make sweep` | the model bench at every corner, one after another, and every gain setting's slope error and INL written to doc/sweep.rst (outside CI) |
+| `make flow` | readout_ctrl through the stock OpenROAD flow into build/flow, printing its slack and violations |
 | `tclsh doc/plot_frame.tcl build/signoff/readout.sim.frame/spec/frame/tt/frame_wave.dat` | redraws doc/frame.png from the last frame run |
+| `tclsh doc/plot_noise.tcl RUN/noise/ff_hot_low/post.log ff_hot_low` | redraws doc/noise.png from a noise run |
+| `tclsh doc/plot_transfer.tcl RUN/inl/tt tt` | redraws doc/transfer.png from an inl run |
+| `tclsh doc/plot_settle.tcl RUN/settle/tt tt` | redraws doc/settle.png from a settle run |
+| `tclsh doc/plot_sweep.tcl build/sweep` | redraws doc/sweep.png after `make sweep` |
 | `$PYTHON_EXE doc/plot_layout.py build/layout/CELL.gds doc/CELL.png` | redraws a layout picture |
+
+RUN stands for a run's spec folder, such as build/signoff/readout/spec after `make test`. The plots in doc/ were drawn from the run of the results table, except doc/sweep.png (the `make sweep` run of commit df0d341) and the layout pictures (the GDS of `make layout`).
 
 `make test` is what CI runs (`.ci/run`), and it prints signoff/pending at the end.
 
@@ -156,11 +162,13 @@ cells/ holds one block a file (leaves bias, ctia_ota, int_bank, gain_ota, gain_n
 |---|---|
 | signoff | the project's sign-off: it runs every bench at every corner and mismatch sample and judges each row of the specification, and on the drawn core also DRC, LVS and extraction. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is listed in signoff/pending |
 | ngspice 45 with XSPICE d_cosim | every bench |
-| Icarus Verilog 13 | the sequencer inside the frame run (ivlng) |
+| Icarus Verilog 13 | the sequencer inside the frame run (ivlng), the model, and the sequencer's testbenches |
+| Yosys 0.69 and OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME) | the sequencer's synthesis, place and route, and timing at the slow and fast corners |
 | Verilator 5 | lint of the sequencer |
 | Magic 8.3 and Netgen 1.5 | the layout scripts, extraction and LVS |
 | KLayout 0.30 | DRC inside signoff, and the layout pictures through its Python module |
 | Tcl 8.6 with tcltest | bench post-processing, the extraction correction and their tests |
-| ImageMagick 7 | doc/frame.png |
+| ImageMagick 7 | the datasheet's plots |
+| patch | the planted faults in tests/logic.test |
 
 The sky130A PDK is expected under $PDK_ROOT.
