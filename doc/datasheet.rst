@@ -482,4 +482,4 @@ Not characterised
 - The 48 gain settings are characterised on the fitted model. On transistors the benches cover N = 1 at 1x and 4x (inl, frame), N = 4 at 4x (frame) and every code's slope at the ramp (gains).
 - Overload beyond full scale was not simulated. A hand estimate at ss_cold says that an input above about 29 times full scale at 1x reads dark, because the CTIA saturates before the clamp and the window then sees no change, so the ADC cannot tell a very bright input from a dark one.
 - Supply rejection, the response to noise on VDD, and start-up from a supply ramp faster than 10 us were not characterised.
-- Only the locked corners and the four crossings of ``make crossings`` were simulated.
+- Only the five locked corners and the four crossings of ``make crossings`` were simulated. At the crossings (doc/crossings.rst, the run of commit 07bfa48) every held row was met, with 344.1 e- of read noise at worst (tt, 85 C, 1.71 V, passives high).

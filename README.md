@@ -81,7 +81,7 @@ Both blocks are signed off on the project's own extraction (`extracted` in signo
 
 ## Crossings
 
-`make crossings` runs every analog bench once, on the nominal sample, at the four crossings of the specification's ranges that the locked corners leave out (ss, -40 C, 1.71 V, passives low; ff, -40 C, 1.89 V, passives low; tt, 85 C, 1.71 V, passives high; tt, -40 C, 1.89 V, passives low), outside CI. doc/crossings.rst is written by it and records the run of commit f258501, where every row held at every corner was met. The worst figures there were 345.3 e- of read noise and -1.254 % of function_corners at tt, 85 C, 1.71 V, and 65.7 deg of driver phase margin at ss, -40 C, 1.71 V with passives low.
+`make crossings` runs every analog bench once, on the nominal sample, at the four crossings of the specification's ranges that the locked corners leave out (ss, -40 C, 1.71 V, passives low; ff, -40 C, 1.89 V, passives low; tt, 85 C, 1.71 V, passives high; tt, -40 C, 1.89 V, passives low), outside CI. doc/crossings.rst is written by it and records the run of commit 07bfa48, after the frame-timing change and the gain-stage trims, where every row held at every corner was met. The worst figures there were 344.1 e- of read noise and -0.663 % of function_corners at tt, 85 C, 1.71 V, and 65.7 deg of driver phase margin and 65.8 deg of CTIA phase margin at ss, -40 C, 1.71 V with passives low.
 
 ## Pins
 
