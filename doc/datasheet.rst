@@ -389,7 +389,7 @@ VREF and VREFS are noiseless in the benches. The noise bench measures the transf
      - 13.1 nV/rtHz
      - 23.0 nV/rtHz
 
-VREF and VREFS with at most 10 nV/rtHz of white noise each at the pins keep the read noise under 400 e- at every corner (390 e- at ff_hot_low, adding the three in quadrature). The bench's own sources, 50 ohm with 100 nF at the pin, add 3.7 e- at most. Flicker noise of the references is removed largely by the 20 us window and was not characterised.
+VREF and VREFS with at most 10 nV/rtHz of white noise each at the pins keep the read noise under 400 e- at every corner (390 e- at ff_hot_low, adding the three in quadrature). The bench's own sources, 50 ohm with 100 nF at the pin, add 3.7 e- at most. Flicker noise of the references was not characterised.
 
 Absolute gain
 -------------
@@ -407,7 +407,7 @@ The 48 gain settings (16 codes at 1x, 2x and 4x) are characterised on the real-n
 
 .. image:: sweep.png
 
-Over all 48 settings the fitted model's held slope lies within 0.824 % of G T / (N C_kit) (ff_hot, code 0 at 1x) and its INL within 0.006 %FS, from the model bench of the same run. The worst setting is code 0, where the CTIA's feedback factor is least, so its finite gain and its lag weigh most. The 2x and 4x Cs groups carry trims of +0.2 % and +0.45 % against the gain that their tracking loops lose to the lag frozen when SMP opens and to their finite gain. doc/sweep.png is drawn from the ``make sweep`` run of commit df0d341, whose figures are those of doc/sweep.rst; the design has not changed since.
+Over all 48 settings the fitted model's held slope lies within 0.824 % of G T / (N C_kit) (ff_hot, code 0 at 1x) and its INL within 0.006 %FS, from the model bench of the same run. The worst setting is code 0, where the CTIA's feedback factor is least, so its finite gain and its lag weigh most. The 2x and 4x Cs groups carry trims of +0.2 % and +0.45 % against the gain that their tracking loops lose to the lag frozen when SMP opens and to their finite gain. doc/sweep.png is drawn from the ``make sweep`` run of commit df0d341, whose figures are those of doc/sweep.rst. The circuits and benches have not changed since that commit.
 
 Output and settling
 -------------------
