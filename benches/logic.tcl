@@ -5,7 +5,7 @@ set rtl rtl/readout_ctrl.sv
 set model model/channel_model.sv
 set params model/nominal.params
 
-foreach path [list $rtl $model $params tests/logic/readout_ctrl_tb.sv tests/logic/channel_tb.sv tests/logic/reset_tb.sv] {
+foreach path [list $rtl $model $params tests/logic/readout_ctrl_tb.sv tests/logic/channel_tb.sv tests/logic/reset_tb.sv tests/logic/frame_table.svh] {
     if {![file isfile $path]} {
         puts stderr "missing $path"
         exit 1
@@ -15,7 +15,7 @@ foreach path [list $rtl $model $params tests/logic/readout_ctrl_tb.sv tests/logi
 # output of one bench with its figure line taken out, and the figure
 proc run_bench {bench sources figure args} {
     set image [file join $::folder $bench.vvp]
-    if {[catch {exec iverilog -g2012 -Wall -o $image {*}$sources tests/logic/$bench.sv 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -Wall -I tests/logic -o $image {*}$sources tests/logic/$bench.sv 2>@1} message]} {
         puts stderr "$bench does not compile:\n$message"
         exit 1
     }

@@ -56,6 +56,8 @@ module channel_tb;
         $display("fail at %0.3f ns, frame %0d cycle %0d: %s", $realtime, frame, cycle, what);
     endtask
 
+    `include "frame_table.svh"
+
     // setting words {gsel, csel}
     function automatic int units(input logic [5:0] word);
         return 1 + word[3:0];
@@ -227,14 +229,7 @@ module channel_tb;
 
         #3;
         if (running) begin
-            if (smp !== (cycle >= 15))
-                fail($sformatf("smp is %b", smp));
-            if (rst_i !== (cycle >= 1 && cycle <= 17))
-                fail($sformatf("rst_i is %b", rst_i));
-            if (rst_s !== (cycle >= 15 && cycle <= 24))
-                fail($sformatf("rst_s is %b", rst_s));
-            if (valid !== (frame >= 4 && cycle >= 4 && cycle <= 13))
-                fail($sformatf("valid is %b", valid));
+            check_frame_table(cycle, frame);
             if (frame >= 4 && cycle == 14 && read_time != edge_time)
                 fail("valid did not fall at cycle 14");
         end else if (rst_n === 1'b0) begin

@@ -25,6 +25,8 @@ module readout_ctrl_tb;
         $display("fail at %0t ns, frame %0d cycle %0d: %s", $time, frame, cycle, what);
     endtask
 
+    `include "frame_table.svh"
+
     function automatic logic [5:0] word(input logic [3:0] code, input logic [1:0] gain);
         return {gain, code};
     endfunction
@@ -56,14 +58,7 @@ module readout_ctrl_tb;
         if (released && cycle >= 0) begin
             if (cycle > 224)
                 fail("frame longer than 225 cycles");
-            if (smp !== (cycle >= 15))
-                fail($sformatf("smp is %b", smp));
-            if (rst_i !== (cycle >= 1 && cycle <= 17))
-                fail($sformatf("rst_i is %b", rst_i));
-            if (rst_s !== (cycle >= 15 && cycle <= 24))
-                fail($sformatf("rst_s is %b", rst_s));
-            if (valid !== (frame >= 4 && cycle >= 4 && cycle <= 13))
-                fail($sformatf("valid is %b", valid));
+            check_frame_table(cycle, frame);
         end else if (released && cycle < 0 && edges_since_release >= 2) begin
             if (valid !== 1'b0)
                 fail("valid high before the first frame");
