@@ -120,7 +120,7 @@ The plan was reviewed before design work by reading and hand calculation, agains
    * - M2
      - The plan's headroom table leaves the CTIA output at most 1.27 V at 1.71 V (two PMOS at the top need 0.44 V). With 0.7 us of integration before the clamp, 1x full scale needs 0.8 V x 20.7 / 20 = 0.828 V of CTIA swing, so the peak reaches about 1.278 V at ss_cold, 8 mV over, and more with the CTIA's offset.
      - serious
-     - No change. The ceiling of the transistor CTIA is higher than the plan's estimate: the model bench's fit gives a swing up to 1.409 V at ss_cold and 1.405 V at ss_hot, with an open-loop gain of 2355 at 1.309 V at ss_cold (545 at 1.305 V at ss_hot). inl, which takes 0.8 V of driver swing at 1x from the clamp, reads 0.039 %FS at worst (ss_hot) against 0.2 %FS.
+     - No change. The ceiling of the transistor CTIA is higher than the plan's estimate: the model bench's fit in the ``make sweep`` run of commit df0d341 gives a swing up to 1.409 V at ss_cold and 1.405 V at ss_hot, with an open-loop gain of 2355 at 1.309 V at ss_cold (545 at 1.305 V at ss_hot). inl, which takes 0.8 V of driver swing at 1x from the clamp, reads 0.039 %FS at worst (ss_hot) against 0.2 %FS in the ``make test`` run of commit 07bfa48.
      - inl at every corner, ss_cold and ff_hot_low included; model_agreement at 10 nA; the fitted swing and open-loop gain printed by the model bench at each corner.
    * - M3
      - Charge that saturates the CTIA before the clamp is lost to the window, so a large overload reads low and, above about 29 times full scale at 1x (ss_cold, hand estimate), dark. The longer pre-clamp time lowers that threshold from about 41 times.

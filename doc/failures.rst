@@ -114,3 +114,6 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - ctia_release_carry
      - readout_ctrl
      - frame at every corner
+   * - inl_4x_ramp
+     - inl bench
+     - inl at tt and ss_cold

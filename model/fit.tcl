@@ -227,6 +227,10 @@ foreach name {up1 up4 down4} {
 }
 
 # ctia: reset level, release step, leakage and lag from the dark and lit frames at 1x
+# in_cap is not fitted: it is the detector's 1 pF and the pad's 0.3 pF, without
+# the ota's gate and the wiring. A scratch run with 1.6 pF at ff_hot_low (commit
+# e48652e) moved err_pct from 0.114 to 0.122 % and the worst sweep slope from
+# 0.787 to 0.777 %
 set params [dict create vref $vref vrefs $vrefs in_cap 1.3e-12]
 set ctia_offset [at 1 0 x 0.25e-6]
 set leak_slope [expr {([at 1 0 x 20.5e-6] - [at 1 0 x 5.5e-6]) / 15e-6}]
