@@ -117,3 +117,6 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - inl_4x_ramp
      - inl bench
      - inl at tt and ss_cold
+   * - drv_ota_pair_headroom
+     - drv_ota
+     - settle and noise at ff_hot_low
