@@ -9,14 +9,15 @@ xvrefs VREFS 0 reference level=1.25 rise=1 ramp=10u
 ibias IBIAS 0 pwl(0 0 10u 5u)
 
 * detector: blank frames dark, a dark frame, full scale at code 0 and 1x, dark
-* there, then dark and lit pairs at code 0 and 4x and at code 3 and 4x; steps
-* fall inside the ctia reset
-.param full=10n lit4=2.5n lit3=6.25n
-.param step1=109.15u step2=131.65u step3=176.65u step4=199.15u step5=221.65u
-.csparam full={full} lit4={lit4} lit3={lit3}
-.csparam step1={step1} step2={step2} step3={step3} step4={step4} step5={step5}
+* there, then at code 0 and 4x dark, lit, ten times full scale and two dark
+* frames, and last dark and lit at code 3 and 4x; steps fall inside the ctia reset
+.param full=10n lit4=2.5n lit3=6.25n over=25n
+.param step1=109.15u step2=131.65u step3=176.65u step4=199.15u step5=221.65u step6=289.15u
+.csparam full={full} lit4={lit4} lit3={lit3} over={over}
+.csparam step1={step1} step2={step2} step3={step3} step4={step4} step5={step5} step6={step6}
 iph PHOTO 0 pwl(0 0 {step1} 0 {step1+10n} {full} {step2} {full} {step2+10n} 0
-+ {step3} 0 {step3+10n} {lit4} {step4} {lit4} {step4+10n} 0 {step5} 0 {step5+10n} {lit3})
++ {step3} 0 {step3+10n} {lit4} {step4} {lit4} {step4+10n} {over} {step5} {over} {step5+10n} 0
++ {step6} 0 {step6+10n} {lit3})
 xpad PHOTO IN VDD 0 det_pad
 
 * lone kit unit, charged by the full-scale current
@@ -29,15 +30,15 @@ xchan VDD 0 IN VREF VREFS IBIAS OUT rst_i rst_s smp cs0 cs1 cs2 cs3 gb gc channe
 * adc sampling while valid is high, its capacitor precharged between samples to
 * the end of the range away from the next held output
 vfar far 0 pwl(0 1.25 130.15u 1.25 130.16u 0.45 152.65u 0.45 152.66u 1.25
-+ 197.65u 1.25 197.66u 0.45 220.15u 0.45 220.16u 1.25 242.65u 1.25 242.66u 0.45)
++ 197.65u 1.25 197.66u 0.45 242.65u 0.45 242.66u 1.25 310.15u 1.25 310.16u 0.45)
 xp10 valid valid_pin VDD 0 logic_pin
 xadc OUT valid_pin far VDD 0 adc_sampler
 
 * sequencer inputs, 10 MHz clock
 vclk clk_a 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 vrstn rstn_a 0 pwl(0 0 20.02u 0 20.021u {vdd})
-vcsel0 csel0_a 0 pwl(0 0 187u 0 187.001u {vdd})
-vcsel1 csel1_a 0 pwl(0 0 187u 0 187.001u {vdd})
+vcsel0 csel0_a 0 pwl(0 0 254.5u 0 254.501u {vdd})
+vcsel1 csel1_a 0 pwl(0 0 254.5u 0 254.501u {vdd})
 vcsel2 csel2_a 0 0
 vcsel3 csel3_a 0 0
 vgsel0 gsel0_a 0 0
@@ -67,7 +68,7 @@ xp9 gc_a gc VDD 0 logic_pin
 
 .control
 save v(OUT) v(IN) v(unit) v(smp) v(rst_s) v(rst_i) v(valid) v(cs0) v(gc) v(xchan.ctia_out) v(xchan.gain_out) i(vdd) v(PHOTO)
-tran 5n 245.6u 0 20n
+tran 5n 313.1u 0 20n
 
 * frame times from the sequencer's own edges
 meas tran t_blank when v(smp)=0.9 fall=3 > /dev/null
@@ -76,14 +77,18 @@ meas tran t_full when v(smp)=0.9 fall=5 > /dev/null
 meas tran t_dark_b when v(smp)=0.9 fall=6 > /dev/null
 meas tran t_dark4 when v(smp)=0.9 fall=7 > /dev/null
 meas tran t_lit4 when v(smp)=0.9 fall=8 > /dev/null
-meas tran t_dark3 when v(smp)=0.9 fall=9 > /dev/null
-meas tran t_lit3 when v(smp)=0.9 fall=10 > /dev/null
+meas tran t_over when v(smp)=0.9 fall=9 > /dev/null
+meas tran t_dark_over when v(smp)=0.9 fall=10 > /dev/null
+meas tran t_dark_over2 when v(smp)=0.9 fall=11 > /dev/null
+meas tran t_dark3 when v(smp)=0.9 fall=12 > /dev/null
+meas tran t_lit3 when v(smp)=0.9 fall=13 > /dev/null
 meas tran w_full when v(rst_s)=0.9 fall=5 > /dev/null
 meas tran w_lit4 when v(rst_s)=0.9 fall=8 > /dev/null
-meas tran w_lit3 when v(rst_s)=0.9 fall=10 > /dev/null
+meas tran w_lit3 when v(rst_s)=0.9 fall=13 > /dev/null
+meas tran w_over when v(rst_s)=0.9 fall=9 > /dev/null
 meas tran v_full_fall when v(valid)=0.9 fall=2 > /dev/null
 meas tran v_lit4_fall when v(valid)=0.9 fall=5 > /dev/null
-meas tran v_lit3_fall when v(valid)=0.9 fall=7 > /dev/null
+meas tran v_lit3_fall when v(valid)=0.9 fall=10 > /dev/null
 meas tran v_first_rise when v(valid)=0.9 rise=1 > /dev/null
 meas tran smp_first when v(smp)=0.9 fall=1 > /dev/null
 meas tran rsts_first when v(rst_s)=0.9 fall=1 > /dev/null
@@ -99,8 +104,11 @@ meas tran held_full find v(OUT) when v(valid)=0.9 fall=2 > /dev/null
 meas tran held_dark_b find v(OUT) when v(valid)=0.9 fall=3 > /dev/null
 meas tran held_dark4 find v(OUT) when v(valid)=0.9 fall=4 > /dev/null
 meas tran held_lit4 find v(OUT) when v(valid)=0.9 fall=5 > /dev/null
-meas tran held_dark3 find v(OUT) when v(valid)=0.9 fall=6 > /dev/null
-meas tran held_lit3 find v(OUT) when v(valid)=0.9 fall=7 > /dev/null
+meas tran held_over find v(OUT) when v(valid)=0.9 fall=6 > /dev/null
+meas tran held_dark_over find v(OUT) when v(valid)=0.9 fall=7 > /dev/null
+meas tran held_dark_over2 find v(OUT) when v(valid)=0.9 fall=8 > /dev/null
+meas tran held_dark3 find v(OUT) when v(valid)=0.9 fall=9 > /dev/null
+meas tran held_lit3 find v(OUT) when v(valid)=0.9 fall=10 > /dev/null
 
 * lone unit slope over 16 us
 meas tran unit_a find v(unit) at=3u > /dev/null
@@ -109,14 +117,14 @@ meas tran unit_b find v(unit) at=19u > /dev/null
 * supply power over the full-scale frame
 meas tran supply avg i(vdd) from=t_dark_a to=t_full > /dev/null
 
-echo frame_times $&t_blank $&t_dark_a $&t_full $&t_dark_b $&t_dark4 $&t_lit4 $&t_dark3 $&t_lit3 > frame.txt
-echo windows $&w_full $&w_lit4 $&w_lit3 >> frame.txt
+echo frame_times $&t_blank $&t_dark_a $&t_full $&t_dark_b $&t_dark4 $&t_lit4 $&t_over $&t_dark_over $&t_dark_over2 $&t_dark3 $&t_lit3 > frame.txt
+echo windows $&w_full $&w_lit4 $&w_lit3 $&w_over >> frame.txt
 echo valid_times $&v_full_fall $&v_lit4_fall $&v_lit3_fall $&v_first_rise >> frame.txt
 echo sequence $&smp_first $&rsti_rise $&rsts_rise $&rsti_first $&rsts_first >> frame.txt
-echo held $&held_blank $&held_dark_a $&held_full $&held_dark_b $&held_dark4 $&held_lit4 $&held_dark3 $&held_lit3 >> frame.txt
+echo held $&held_blank $&held_dark_a $&held_full $&held_dark_b $&held_dark4 $&held_lit4 $&held_over $&held_dark_over $&held_dark_over2 $&held_dark3 $&held_lit3 >> frame.txt
 echo unit $&unit_a $&unit_b >> frame.txt
 echo supply $&supply >> frame.txt
-echo stimulus $&full $&lit4 $&lit3 $&step1 $&step2 $&step3 $&step4 $&step5 >> frame.txt
+echo stimulus $&full $&lit4 $&lit3 $&step1 $&step2 $&step3 $&step4 $&step5 $&step6 $&over >> frame.txt
 wrdata frame_wave.dat v(OUT) v(smp) v(rst_i) v(rst_s) v(valid) v(xchan.ctia_out) v(xchan.gain_out)
 .endc
 .end

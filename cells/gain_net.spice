@@ -36,10 +36,21 @@ xcf4 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit, cfb of 4 units
 xinv_rst rst_n RST VDD VSS gain_net_inv $ local phase
 xreset SUM rst_n OUT VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, pole far above the crossover
 
+* sampling hold-off
+* the sampling capacitors stay tied to VREFS for about 0.4 to 0.6 us after RST
+* rises, so the stage comes out of a railed hold with only cfb on its summing
+* node and the ctia in reset never sees the recovery. The hold-off must end well
+* before RST falls at the clamp, 1 us after it rose
+xhold_slow rst_slow_n RST VDD VSS gain_net_starved $ slow fall after rst rises
+xc_hold rst_slow_n VSS sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 $ 0.7 pF, sets the hold-off with xhold_slow
+xhold_late rst_late rst_slow_n VDD VSS gain_net_inv $ squares the slow edge
+xhold_late_n rst_late_n rst_late VDD VSS gain_net_inv $ local phase
+xsettled settled RST rst_late_n VDD VSS gain_net_nand $ low during the hold-off
+
 * group phases
-xinv_a select_n_a SMP VDD VSS gain_net_inv $ group select
-xnand_b select_n_b SMP GB VDD VSS gain_net_nand $ group select
-xnand_c select_n_c SMP GC VDD VSS gain_net_nand $ group select
+xnand_a select_n_a SMP settled VDD VSS gain_net_nand $ group select
+xnand_b select_n_b SMP GB settled VDD VSS gain_net_nand3 $ group select
+xnand_c select_n_c SMP GC settled VDD VSS gain_net_nand3 $ group select
 xphase_a select_n_a sample_a tie_a VDD VSS gain_net_phase $ break-before-make
 xphase_b select_n_b sample_b tie_b VDD VSS gain_net_phase $ break-before-make
 xphase_c select_n_c sample_c tie_c VDD VSS gain_net_phase $ break-before-make
@@ -95,3 +106,19 @@ xn2 mid B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the inverter pfet
 xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the inverter pfet
 .ends gain_net_nand
+
+.subckt gain_net_nand3 Y A B C VDD VSS
+xn1 Y A mid1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked, three times the inverter nfet
+xn2 mid1 B mid2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked, three times the inverter nfet
+xn3 mid2 C VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked, three times the inverter nfet
+xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the inverter pfet
+xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the inverter pfet
+xp3 Y C VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the inverter pfet
+.ends gain_net_nand3
+
+* long pull-down, a few uA into the hold-off capacitor; the pull-up is fast
+.subckt gain_net_starved Y A VDD VSS
+xn1 Y A mid VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ long, slow fall
+xn2 mid A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ long, slow fall
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the inverter pfet
+.ends gain_net_starved

@@ -73,6 +73,28 @@ test frame-7 {no measurements fail} -body {
     run_post frame.tcl [makeDirectory empty_frame $scratch]
 } -match glob -result {fails *stopped before*}
 
+test overload-1 {overload carry of a known frame, with its sign in the detail line} {
+    set output [run_post frame.tcl [file join $cases frame_ok]]
+    list [figure $output overload_carry_pct] [regexp {first dark frame -0\.2000 %, second \+0\.0125 %} $output]
+} {0.2000 1}
+
+test overload-2 {overload carry takes the first dark frame, not the second} {
+    set folder [variant frame_ok order {^(held( \S+){7}) \S+ \S+} {\1 0.4701 0.4684}]
+    figure [run_post frame.tcl $folder] overload_carry_pct
+} {0.0125}
+
+test overload-3 {an overloaded frame below full scale fails} -body {
+    run_post frame.tcl [variant frame_ok weak {^(held( \S+){6}) \S+} {\1 1.0}]
+} -match glob -result {fails *did not reach full scale*}
+
+test overload-4 {an overload current under ten times full scale fails} -body {
+    run_post frame.tcl [variant frame_ok small {^(stimulus( \S+){9}) \S+} {\1 2e-8}]
+} -match glob -result {fails *under ten times*}
+
+test overload-5 {a stimulus line without the overload current fails} -body {
+    run_post frame.tcl [variant frame_ok no_overload {^(stimulus( \S+){9}) \S+} {\1}]
+} -match glob -result {fails *failed measurement*}
+
 # loop gains of known margins: integrator with a pole at its unity
 # frequency (51.8 deg), and a single pole (90 deg)
 proc loop_file {folder name pole} {
