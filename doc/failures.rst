@@ -117,3 +117,9 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - inl_4x_ramp
      - inl bench
      - inl at tt and ss_cold
+   * - gain_overload_ghost
+     - gain_ota, gain_net
+     - frame at tt, scratch overload bench at tt, ss_cold, ss_hot and ff_hot_low
+   * - gain_stage_reset_noise
+     - gain_ota, gain_net
+     - noise at ff_hot_low
