@@ -120,3 +120,9 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - drv_ota_pair_headroom
      - drv_ota
      - settle and noise at ff_hot_low
+   * - gain_overload_ghost
+     - gain_ota, gain_net
+     - frame at tt, scratch overload bench at tt, ss_cold, ss_hot and ff_hot_low
+   * - gain_stage_reset_noise
+     - gain_ota, gain_net
+     - noise at ff_hot_low
