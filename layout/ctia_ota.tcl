@@ -12,6 +12,14 @@ proc mos {type w l nf} {
         ring_x [expr {[lindex $ring 2] * 0.005}] ring_y [expr {[lindex $ring 3] * 0.005}]]
 }
 
+proc resistor_unit {l} {
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 l $l viagl 100]
+    load $name
+    set ring [property FIXED_BBOX]
+    return [dict create cell $name type res l $l \
+        ring_x [expr {[lindex $ring 2] * 0.005}] ring_y [expr {[lindex $ring 3] * 0.005}]]
+}
+
 # interdigitated finger order: a single finger of A at each end and pairs
 # between them alternating B and A, mirror symmetric, so both devices share
 # one centroid; a dummy finger closes each end
@@ -45,12 +53,10 @@ proc group {order gate_a gate_b drain_a drain_b source} {
 }
 
 # rows from the top: name, device, gate nets per finger, strip nets, ring net
-set pair_order [interleave 9]
-set sink_order [interleave 17]
+set pair_order [interleave 19]
 set source_order [interleave 1]
 lassign [group $pair_order INP INN fold1 fold2 tail] pair_gates pair_strips
-lassign [group $sink_order mirror mirror fold1 fold2 VSS] sink_gates sink_strips
-lassign [group $source_order pbias pbias top1 top2 VDD] source_gates source_strips
+lassign [group $source_order mirror mirror top1 top2 VDD] source_gates source_strips
 
 proc plain {nf gate first second} {
     set gates [lrepeat $nf $gate]
@@ -61,26 +67,60 @@ proc plain {nf gate first second} {
     return [list $gates $strips]
 }
 
+# one half of a sink, sources at both ends, closed by dummies on the source
+proc half {nf gate source drain} {
+    set gates [concat dummy [lrepeat $nf $gate] dummy]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$k % 2 ? $drain : $source}]
+    }
+    return [list $gates [concat $source $strips $source]]
+}
+
+# resistor units: top and bottom terminal nets; a net marked ~ joins the
+# neighbouring unit by a local strap instead of a row line
+set diode_chain {
+    nbias_deg ~c1 ~c2 ~c1 ~c2 ~c3 ~c4 ~c3 ~c4 ~c5 nbias_deg6 ~c5
+    nbias_deg6 ~c7 ~c8 ~c7 ~c8 ~c9 ~c10 ~c9 ~c10 ~c11 ~c12 ~c11 ~c12 VSS
+}
+set unit [resistor_unit 1.4]
+set resistors {}
+foreach {upper lower} [lrange $diode_chain 0 11] {
+    lappend resistors [list nbias_deg $unit $upper $lower VSS]
+}
+# the sinks' units in common centroid between the diode's
+lappend resistors [list sink_deg_1a $unit deg1 deg1m VSS] [list sink_deg_2a $unit deg2 ~deg2m VSS] \
+    [list sink_deg_2b $unit VSS ~deg2m VSS] [list sink_deg_1b $unit VSS deg1m VSS]
+foreach {upper lower} [lrange $diode_chain 12 end] {
+    lappend resistors [list nbias_deg $unit $upper $lower VSS]
+}
+
+set sink [mos nfet_01v8 22.75 4 6]
 set rows [list \
     [list [list filter [mos pfet_01v8 20 20 4] {*}[plain 4 ptail VDD VDD] VDD]] \
-    [list [list tail [mos pfet_01v8 4 2 22] {*}[plain 22 ptail VDD tail] VDD]] \
-    [list [list pair [mos pfet_01v8_lvt 10 1 [llength $pair_order]] $pair_gates $pair_strips tail]] \
-    [list [list sources [mos pfet_01v8 4 2 [llength $source_order]] $source_gates $source_strips VDD] \
+    [list [list tail [mos pfet_01v8 4 2 21] {*}[plain 21 ptail VDD tail] VDD]] \
+    [list [list pair [mos pfet_01v8_lvt 10 0.5 [llength $pair_order]] $pair_gates $pair_strips tail]] \
+    [list [list sources [mos pfet_01v8_lvt 4 2 [llength $source_order]] $source_gates $source_strips VDD] \
           [list cascode_p1 [mos pfet_01v8 4 1 8] {*}[plain 8 pcas top1 mirror] VDD] \
           [list cascode_p2 [mos pfet_01v8 4 1 8] {*}[plain 8 pcas top2 OUT] VDD]] \
     [list [list pbias [mos pfet_01v8 4 2 1] {*}[plain 1 pbias VDD pbias] VDD] \
           [list ncas_source [mos pfet_01v8 4 2 1] {*}[plain 1 pbias VDD ncas] VDD] \
-          [list pcas_diode [mos pfet_01v8 1 2 1] {*}[plain 1 pcas VDD pcas] VDD]] \
-    [list [list diode [mos nfet_01v8 2 4 1] {*}[plain 1 IB VSS IB] VSS] \
-          [list pbias_sink [mos nfet_01v8 2 4 1] {*}[plain 1 IB VSS pbias] VSS] \
-          [list pcas_sink [mos nfet_01v8 2 4 1] {*}[plain 1 IB VSS pcas] VSS] \
+          [list pcas_diode [mos pfet_01v8 1 2 1] {*}[plain 1 pcas VDD pcas] VDD] \
+          [list nbias_source [mos pfet_01v8 4 2 2] {*}[plain 2 ptail VDD nbias] VDD]] \
+    [list [list diode [mos nfet_01v8 4 8 1] {*}[plain 1 IB VSS IB] VSS] \
+          [list pbias_sink [mos nfet_01v8 4 8 1] {*}[plain 1 IB VSS pbias] VSS] \
+          [list pcas_sink [mos nfet_01v8 4 8 1] {*}[plain 1 IB VSS pcas] VSS] \
           [list ncas_diode [mos nfet_01v8 1.15 4 1] {*}[plain 1 ncas VSS ncas] VSS] \
-          [list filter_r [mos nfet_01v8 0.5 20 1] {*}[plain 1 VDD pbias ptail] VSS]] \
+          [list filter_r [mos nfet_01v8 0.5 20 1] {*}[plain 1 VDD pbias ptail] VSS] \
+          [list nbias_diode [mos nfet_01v8 7 4 4] {*}[plain 4 nbias nbias_deg nbias] VSS]] \
     [list [list cascode_n1 [mos nfet_01v8 4 0.5 4] {*}[plain 4 ncas fold1 mirror] VSS] \
           [list cascode_n2 [mos nfet_01v8 4 0.5 4] {*}[plain 4 ncas fold2 OUT] VSS]] \
-    [list [list sinks [mos nfet_01v8 5 8 [llength $sink_order]] $sink_gates $sink_strips VSS]] \
+    [list [list sink_1a $sink {*}[half 4 nbias deg1 fold1] VSS] \
+          [list sink_2a $sink {*}[half 4 nbias deg2 fold2] VSS] \
+          [list sink_2b $sink {*}[half 4 nbias deg2 fold2] VSS] \
+          [list sink_1b $sink {*}[half 4 nbias deg1 fold1] VSS]] \
+    $resistors \
 ]
-set load [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22.1 l 22.1]
 
 load $top
 units microns
@@ -120,6 +160,13 @@ proc row_lines {row y} {
     foreach entry $row {
         lassign $entry name device gates strips ring
         set half [expr {max($half, [dict get $device ring_y] + 0.2)}]
+        if {[dict get $device type] eq "res"} {
+            # gates and strips hold the top and bottom terminal nets
+            if {![string match ~* $gates]} { lappend above $gates }
+            if {![string match ~* $strips]} { lappend below $strips }
+            lappend below $ring
+            continue
+        }
         set nets [lsort -unique [lsearch -all -inline -not $gates dummy]]
         if {[llength $nets] == 1} {
             lappend above [lindex $nets 0]
@@ -213,6 +260,27 @@ proc transistor {device x y gates strips ring lines} {
     return $bars
 }
 
+# place one resistor unit; its terminals lie 1.7 um above and below its
+# centre, and a strap net records the terminal for the straps drawn later
+set straps [dict create]
+proc resistor {device x y top bottom ring lines} {
+    global straps
+    place [dict get $device cell] $x $y
+    foreach net [list $top $bottom] side {1 -1} key {up down} {
+        set ty [expr {$y + $side * 1.7}]
+        via via1 $x $ty 0.13 0.13
+        if {[string match ~* $net]} {
+            via via2 $x $ty 0.15 0.15
+            dict lappend straps $net [list $x $ty]
+        } else {
+            drop $x $ty [dict get $lines $key:$net]
+        }
+    }
+    set ringx [expr {$x - [dict get $device ring_x]}]
+    via via1 $ringx $y 0.13 0.13
+    drop $ringx $y [dict get $lines down:$ring]
+}
+
 # rows, each below the last
 set left_edge 2.0
 set cursor 0.0
@@ -226,7 +294,11 @@ foreach row $rows {
     foreach entry $row {
         lassign $entry name device gates strips ring
         set x [expr {$x + [dict get $device ring_x]}]
-        set bars [dict merge $bars [transistor $device $x $y $gates $strips $ring $lines]]
+        if {[dict get $device type] eq "res"} {
+            resistor $device $x $y $gates $strips $ring $lines
+        } else {
+            set bars [dict merge $bars [transistor $device $x $y $gates $strips $ring $lines]]
+        }
         set x [expr {$x + [dict get $device ring_x] + 3.0}]
     }
     dict for {key ly} $lines {
@@ -236,6 +308,15 @@ foreach row $rows {
         lappend all_lines [list $net $gy [expr {$x - 2.0}]]
     }
     set cursor [expr {[tcl::mathfunc::min {*}[dict values $lines]] - 1.2}]
+}
+
+# local straps between neighbouring resistor terminals, on metal3
+dict for {net ends} $straps {
+    if {[llength $ends] != 2} {
+        error "strap $net has [llength $ends] ends"
+    }
+    lassign $ends first second
+    rect metal3 [lindex $first 0] [expr {[lindex $first 1] - 0.2}] [lindex $second 0] [expr {[lindex $first 1] + 0.2}]
 }
 
 # trunks, one per net, left of the rows
@@ -253,41 +334,6 @@ foreach line $all_lines {
     via via3 $tx $ly 0.4 0.25
     span $net $ly
 }
-
-# output load: twelve units, top plates on OUT by metal4 buses in the column
-# gaps, bottom plates joined on VSS
-set load_x [expr {$left_edge + 16.0}]
-set load_top [expr {$cursor - 14.0}]
-set columns 4
-set load_rows 3
-for {set i 0} {$i < $columns} {incr i} {
-    set x [expr {$load_x + $i * 26.0}]
-    for {set j 0} {$j < $load_rows} {incr j} {
-        set y [expr {$load_top - $j * 25.0}]
-        place $load $x $y
-        rect metal4 [expr {$x - 13.3}] [expr {$y - 1.0}] [expr {$x - 11.3}] [expr {$y + 1.0}]
-        if {$i < $columns - 1} {
-            rect metal3 [expr {$x + 11.98}] [expr {$y - 2.0}] [expr {$x + 26.0 - 11.98}] [expr {$y + 2.0}]
-        }
-        if {$j < $load_rows - 1} {
-            rect metal3 [expr {$x - 2.0}] [expr {$y - 25.0 + 11.25}] [expr {$x + 2.0}] [expr {$y - 11.25}]
-        }
-    }
-    rect metal4 [expr {$x - 13.3}] [expr {$load_top - ($load_rows - 1) * 25.0 - 1.0}] [expr {$x - 12.3}] [expr {$load_top + 12.8}]
-}
-set out_y [expr {$load_top + 12.4}]
-rect metal4 [expr {$load_x - 13.3}] [expr {$out_y - 0.4}] [expr {$load_x + ($columns - 1) * 26.0 - 12.3}] [expr {$out_y + 0.4}]
-set bus [expr {$load_x - 12.8}]
-via via4 $bus [expr {$out_y + 0.2}] 0.59 0.59
-set out_x [dict get $trunk_x OUT]
-rect metal5 [expr {$out_x - 0.8}] [expr {$out_y - 0.6}] [expr {$bus + 0.8}] [expr {$out_y + 1.0}]
-via via4 $out_x [expr {$out_y + 0.2}] 0.59 0.59
-span OUT [expr {$out_y + 0.2}]
-
-set vss_x [dict get $trunk_x VSS]
-rect metal3 [expr {$vss_x - 0.6}] [expr {$load_top - 0.5}] [expr {$load_x - 11.5}] [expr {$load_top + 0.5}]
-via via3 $vss_x $load_top 0.4 0.4
-span VSS $load_top
 
 # trunks and ports
 dict for {net x} $trunk_x {

@@ -493,6 +493,22 @@ test line_inl_pct-5 {a span of zero fails} -body {
     measure::line_inl_pct {0 1 2} {0 1 4} 0
 } -returnCodes error -match glob -result {*span must be positive}
 
+test excess_pct-1 {a figure a sixth above its reference} {
+    format %.2f [measure::excess_pct 492.3 422.5]
+} 16.52
+
+test excess_pct-2 {the order matters} {
+    list [format %.1f [measure::excess_pct 450 400]] [format %.1f [measure::excess_pct 400 450]]
+} {12.5 -11.1}
+
+test excess_pct-3 {a missing figure fails} -body {
+    measure::excess_pct {} 422.5
+} -returnCodes error -match glob -result {*not a number}
+
+test excess_pct-4 {a zero reference fails} -body {
+    measure::excess_pct 492.3 0
+} -returnCodes error -match glob -result {*must be positive}
+
 removeDirectory measure_scratch
 set failed $::tcltest::numTests(Failed)
 cleanupTests

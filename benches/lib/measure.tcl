@@ -574,3 +574,13 @@ proc measure::line_inl_pct {xs ys span} {
     }
     return [expr {100.0 * $worst / $span}]
 }
+
+# percent by which a figure exceeds its reference, 100 (figure / reference - 1)
+proc measure::excess_pct {figure reference} {
+    measure::number $figure
+    measure::number $reference
+    if {$figure <= 0 || $reference <= 0} {
+        error "figure $figure and reference $reference must be positive"
+    }
+    return [expr {100.0 * (double($figure) / $reference - 1.0)}]
+}

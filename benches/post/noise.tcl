@@ -50,9 +50,11 @@ set bare_clamp [measure::read_spectra [file join $folder bare_clamp.dat]]
 set bare [expr {sqrt([measure::two_state_variance [dict get $bare_sample frequency] [dict get $bare_sample total] [dict get $bare_clamp total] $window $band]) / $gain}]
 
 # breakdown by block
+# the extraction numbers resistor units, so there the thirteen of the sinks'
+# bias diode (about 10 e- together) count with the sinks' own four
 set classes {
     ctia_pair {*.xctia.xota.xinput_*}
-    ctia_sinks {*.xctia.xota.xsink*}
+    ctia_sinks {*.xctia.xota.xsink* *.xctia.xota.x[0-9]*.x0.r*}
     ctia_rest {*.xctia.xota.*}
     int_bank {*.xctia.xbank.*}
     gain_stage {*.xgain_ota.* *.xgain_net.*}
@@ -107,6 +109,7 @@ foreach reference {vref vrefs} {
 }
 puts [format "reset_noise_e = %.1f" $reset]
 puts [format "read_noise_bare_e = %.1f" $bare]
+puts [format "bare_excess_pct = %.1f" [measure::excess_pct $bare $read]]
 dict for {block variance} $blocks {
     puts [format "%s_e = %.1f" $block [expr {sqrt($variance) / $gain}]]
 }
