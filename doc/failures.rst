@@ -117,3 +117,15 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - inl_4x_ramp
      - inl bench
      - inl at tt and ss_cold
+   * - ctia_sink_drain_load
+     - ctia_ota
+     - ctia_loop at tt, schematic
+   * - ctia_sink_gm
+     - ctia_ota
+     - noise at ff_hot_low and ss_hot, schematic
+   * - ctia_switched_share
+     - ctia_ota
+     - noise at ff_hot_low, ss_hot and ss_cold, schematic
+   * - ctia_fold_wiring
+     - ctia_ota layout
+     - ctia_loop at tt on the extraction
