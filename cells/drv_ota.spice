@@ -13,7 +13,10 @@ xfilter_c1 VDD bias sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ 1 pF, two put the
 xfilter_c2 VDD bias sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ 1 pF, two put the filter pole near 0.8 MHz
 
 * tail 80 uA and output source 150 uA, fingers equal to the diode
-xmt tail bias VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ 16 units, 80 uA
+* the tail takes the diode itself. On the filtered node it followed the kick that
+* the output source's gate charge leaves after a railed hold, and moved the offset
+* through the window; its noise is common to the pair
+xmt tail pb VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ 16 units, 80 uA, off the filter
 xmo OUT bias VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=30 ad=34.8 as=34.8 pd=257.4 ps=257.4 $ 30 units, 150 uA slews 5 pF
 
 * input pair

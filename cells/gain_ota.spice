@@ -6,10 +6,18 @@ xmb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.5
 * bias filter for the output sink
 * the sink copies the diode twenty times, so the diode's noise reaches OUT unless
 * its gate is filtered well below the reset crossover. The pole stays near 0.3 MHz
-* so that the kick an overload leaves on the sink's gate decays within the reset
-xfilter_r IB VDD bias VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ short, the kick settles within the reset
-xfilter_c1 bias VSS sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ 1 pF
-xfilter_c2 bias VSS sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ 1 pF
+* so that the kick an overload leaves on the sink's gate decays within the reset.
+* The sink leaves deep triode when the output recovers from a rail, and its gate
+* charge lands here, so the capacitor is large and the resistor short
+xfilter_r IB VDD bias VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ short, the pole stays near 0.3 MHz with 8 pF
+xfilter_c1 bias VSS sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ 1 pF of eight
+xfilter_c2 bias VSS sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ 1 pF of eight
+xfilter_c3 bias VSS sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ 1 pF of eight
+xfilter_c4 bias VSS sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ 1 pF of eight
+xfilter_c5 bias VSS sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ 1 pF of eight
+xfilter_c6 bias VSS sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ 1 pF of eight
+xfilter_c7 bias VSS sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ 1 pF of eight
+xfilter_c8 bias VSS sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ 1 pF of eight
 
 * tail, eighteen copies of the diode for 90 uA
 * taken from the diode itself, not the filtered node: their gate charge moves with
