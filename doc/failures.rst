@@ -123,6 +123,9 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - gain_overload_ghost
      - gain_ota, gain_net
      - frame at tt, scratch overload bench at tt, ss_cold, ss_hot and ff_hot_low
+   * - overload_bias_kick
+     - gain_ota, drv_ota
+     - frame at tt, ss_hot and ff_hot_low, scratch frame benches at tt and ff_hot_low
    * - gain_stage_reset_noise
      - gain_ota, gain_net
      - noise at ff_hot_low
