@@ -45,5 +45,10 @@ With the change (commit 79f2b74) the frame bench reads the figures below, from `
      - +0.0003 %
      - 0.0019
      - 1.0387
+   * - ff_hot_low
+     - 0.0743 (+)
+     - +0.0003 %
+     - 0.0026
+     - 1.0304
 
-The noise bench at ff_hot_low reads 334.2 e- of read noise, 121.3 e- for the gain stage and 75.5 e- for the driver, against 333.3, 121.6 and 71.8 e- for the cells of commit 4fd8668 in the same deck. The driver's 3.7 e- come from the tail, which is no longer filtered. gain_loop reads at least 75.1 deg and driver_loop at least 69.69 deg over the five corners (both worst at ff_hot), and settle at most 210.34 ns (ff_hot_low).
+The noise bench at ff_hot_low reads 334.2 e- of read noise, 121.3 e- for the gain stage and 75.5 e- for the driver, against 333.3, 121.6 and 71.8 e- for the cells of commit 4fd8668 in the same deck. The tail, now unfiltered, is the likely source of the driver's 3.7 e-, but no per-device breakdown was run. gain_loop reads at least 75.1 deg and driver_loop at least 69.69 deg over the five corners (both worst at ff_hot), and settle at most 210.34 ns (ff_hot_low).
