@@ -45,6 +45,11 @@ With the change (commit 79f2b74) the frame bench reads the figures below, from `
      - +0.0003 %
      - 0.0019
      - 1.0387
+   * - ff_hot
+     - 0.0492 (+)
+     - +0.0002 %
+     - 0.0028
+     - 1.1468
    * - ff_hot_low
      - 0.0743 (+)
      - +0.0003 %
