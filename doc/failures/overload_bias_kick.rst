@@ -40,6 +40,11 @@ With the change (commit 79f2b74) the frame bench reads the figures below, from `
      - -0.0001 %
      - 0.0016
      - 1.0884
+   * - ss_cold
+     - 0.0348 (+)
+     - -0.0001 %
+     - -0.0001
+     - 1.0279
    * - ss_hot
      - 0.0658 (+)
      - +0.0003 %
