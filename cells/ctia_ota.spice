@@ -48,8 +48,8 @@ xfilter_c3 VDD ptail VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=
 
 * input pair
 xtail tail ptail VDD VDD sky130_fd_pr__pfet_01v8 w=84 l=2 nf=21 ad=12.76 as=12.76 pd=96 ps=96 $ 21 units, 103 uA; a 22nd costs 3 deg at the 4 pF code
-xinput_p fold1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=29 pd=220 ps=220 $ short and wide, near weak inversion so its gm is well above the sinks'; 100 um2 for flicker, body on source for tail headroom
-xinput_n fold2 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=29 pd=220 ps=220 $ as xinput_p
+xinput_p fold1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.6 nf=20 ad=29 as=29 pd=220 ps=220 $ wide, near weak inversion so its gm is well above the sinks'; lvt for tail headroom, body on source. Its drain conductance sets the fold node resistance and falls fast with length, but each 0.1 um adds about 60 fF on IN
+xinput_n fold2 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.6 nf=20 ad=29 as=29 pd=220 ps=220 $ as xinput_p
 
 * folded cascode
 * the output mirror is the pmos pair on top, so the sinks' large gates sit on a
@@ -59,8 +59,8 @@ xsource_1 top1 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 a
 xsource_2 top2 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=1.16 pd=10 ps=10 $ as xsource_1
 xcascode_p1 mirror pcas top1 VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=4.64 pd=40 ps=40 $ 0.11 V vdsat for the 1.39 V swing
 xcascode_p2 OUT pcas top2 VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=4.64 pd=40 ps=40 $ as xcascode_p1
-xcascode_n1 mirror ncas fold1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=20 ps=20 $ short, keeps the fold pole high
-xcascode_n2 OUT ncas fold2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=20 ps=20 $ as xcascode_n1
+xcascode_n1 mirror ncas fold1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=20 ps=20 $ l=1 for output resistance; at l=2 the fold pole costs 5 deg at the 4 pF code
+xcascode_n2 OUT ncas fold2 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=20 ps=20 $ as xcascode_n1
 xsink_1 fold1 nbias deg1 VSS sky130_fd_pr__nfet_01v8 w=182 l=4 nf=8 ad=26.4 as=26.4 pd=190 ps=190 $ 62 uA; 0.13 V vdsat under 36 mV of degeneration; longer sinks load the fold nodes and cost phase at the 4 pF code
 xsink_2 fold2 nbias deg2 VSS sky130_fd_pr__nfet_01v8 w=182 l=4 nf=8 ad=26.4 as=26.4 pd=190 ps=190 $ as xsink_1
 

@@ -99,7 +99,7 @@ set sink [mos nfet_01v8 22.75 4 6]
 set rows [list \
     [list [list filter [mos pfet_01v8 20 20 4] {*}[plain 4 ptail VDD VDD] VDD]] \
     [list [list tail [mos pfet_01v8 4 2 21] {*}[plain 21 ptail VDD tail] VDD]] \
-    [list [list pair [mos pfet_01v8_lvt 10 0.5 [llength $pair_order]] $pair_gates $pair_strips tail]] \
+    [list [list pair [mos pfet_01v8_lvt 10 0.6 [llength $pair_order]] $pair_gates $pair_strips tail]] \
     [list [list sources [mos pfet_01v8_lvt 4 2 [llength $source_order]] $source_gates $source_strips VDD] \
           [list cascode_p1 [mos pfet_01v8 4 1 8] {*}[plain 8 pcas top1 mirror] VDD] \
           [list cascode_p2 [mos pfet_01v8 4 1 8] {*}[plain 8 pcas top2 OUT] VDD]] \
@@ -113,8 +113,8 @@ set rows [list \
           [list ncas_diode [mos nfet_01v8 1.15 4 1] {*}[plain 1 ncas VSS ncas] VSS] \
           [list filter_r [mos nfet_01v8 0.5 20 1] {*}[plain 1 VDD pbias ptail] VSS] \
           [list nbias_diode [mos nfet_01v8 7 4 4] {*}[plain 4 nbias nbias_deg nbias] VSS]] \
-    [list [list cascode_n1 [mos nfet_01v8 4 0.5 4] {*}[plain 4 ncas fold1 mirror] VSS] \
-          [list cascode_n2 [mos nfet_01v8 4 0.5 4] {*}[plain 4 ncas fold2 OUT] VSS]] \
+    [list [list cascode_n1 [mos nfet_01v8 4 1 4] {*}[plain 4 ncas fold1 mirror] VSS] \
+          [list cascode_n2 [mos nfet_01v8 4 1 4] {*}[plain 4 ncas fold2 OUT] VSS]] \
     [list [list sink_1a $sink {*}[half 4 nbias deg1 fold1] VSS] \
           [list sink_2a $sink {*}[half 4 nbias deg2 fold2] VSS] \
           [list sink_2b $sink {*}[half 4 nbias deg2 fold2] VSS] \
