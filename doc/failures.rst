@@ -138,3 +138,15 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - ctia_fold_wiring
      - ctia_ota layout
      - ctia_loop at tt on the extraction
+   * - ctia_pair_length
+     - ctia_ota
+     - noise at ff_hot, schematic; scratch operating point at ff_hot_low
+   * - ctia_cascode_length
+     - ctia_ota
+     - ctia_loop at ff_hot, schematic; scratch operating point at ff_hot_low
+   * - ctia_regular_pair
+     - ctia_ota
+     - noise and ctia_loop at ff_hot, schematic; scratch operating point at ff_hot_low and ss_cold
+   * - ctia_open_loop_gain
+     - ctia_ota and its layout
+     - gains, noise, ctia_loop and model on the extraction
