@@ -22,3 +22,14 @@ The pair went to 200/0.6 um and the NMOS cascodes to 16/1 um. The scratch deck o
    * - noise read_noise_e at ff_hot_low
      - 333.3 e-
      - 338.5 e-
+   * - gains slope_err_pct at ff_hot, 10 mismatch samples
+     - not run in this change
+     - 0.725 %
+   * - model sweep_slope_err_pct at ff_hot
+     - 1.0125 %
+     - 0.747 %
+   * - ctia_loop pm_deg at ff_hot
+     - 65.2 deg
+     - 62.8 deg
+
+The model bench at ff_hot fits an open-loop gain of 2396, 2918, 3007, 1074 and 47 at 0.71, 0.92, 1.14, 1.35 and 1.57 V. The phase margin at ff_hot fell 2.6 deg from the schematic (65.4 deg) to the extraction, so it is 0.2 deg below the 63 deg that the redesign kept. The read noise at ff_hot rose by 6.1 e-, from the longer pair's gate capacitance on IN.
