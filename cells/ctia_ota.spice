@@ -59,8 +59,8 @@ xsource_1 top1 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 a
 xsource_2 top2 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=1.16 pd=10 ps=10 $ as xsource_1
 xcascode_p1 mirror pcas top1 VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=4.64 pd=40 ps=40 $ 0.11 V vdsat for the 1.39 V swing
 xcascode_p2 OUT pcas top2 VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=4.64 pd=40 ps=40 $ as xcascode_p1
-xcascode_n1 mirror ncas fold1 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=20 ps=20 $ l=1 for output resistance; at l=2 the fold pole costs 5 deg at the 4 pF code
-xcascode_n2 OUT ncas fold2 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=20 ps=20 $ as xcascode_n1
+xcascode_n1 mirror ncas fold1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.75 nf=4 ad=2.32 as=2.32 pd=20 ps=20 $ l=0.75 for output resistance; at l=1 the 4 pF code kept 62.8 deg at ff_hot, at l=2 the fold pole cost 5 deg
+xcascode_n2 OUT ncas fold2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.75 nf=4 ad=2.32 as=2.32 pd=20 ps=20 $ as xcascode_n1
 xsink_1 fold1 nbias deg1 VSS sky130_fd_pr__nfet_01v8 w=182 l=4 nf=8 ad=26.4 as=26.4 pd=190 ps=190 $ 62 uA; 0.13 V vdsat under 36 mV of degeneration; longer sinks load the fold nodes and cost phase at the 4 pF code
 xsink_2 fold2 nbias deg2 VSS sky130_fd_pr__nfet_01v8 w=182 l=4 nf=8 ad=26.4 as=26.4 pd=190 ps=190 $ as xsink_1
 

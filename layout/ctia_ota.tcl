@@ -113,8 +113,8 @@ set rows [list \
           [list ncas_diode [mos nfet_01v8 1.15 4 1] {*}[plain 1 ncas VSS ncas] VSS] \
           [list filter_r [mos nfet_01v8 0.5 20 1] {*}[plain 1 VDD pbias ptail] VSS] \
           [list nbias_diode [mos nfet_01v8 7 4 4] {*}[plain 4 nbias nbias_deg nbias] VSS]] \
-    [list [list cascode_n1 [mos nfet_01v8 4 1 4] {*}[plain 4 ncas fold1 mirror] VSS] \
-          [list cascode_n2 [mos nfet_01v8 4 1 4] {*}[plain 4 ncas fold2 OUT] VSS]] \
+    [list [list cascode_n1 [mos nfet_01v8 4 0.75 4] {*}[plain 4 ncas fold1 mirror] VSS] \
+          [list cascode_n2 [mos nfet_01v8 4 0.75 4] {*}[plain 4 ncas fold2 OUT] VSS]] \
     [list [list sink_1a $sink {*}[half 4 nbias deg1 fold1] VSS] \
           [list sink_2a $sink {*}[half 4 nbias deg2 fold2] VSS] \
           [list sink_2b $sink {*}[half 4 nbias deg2 fold2] VSS] \

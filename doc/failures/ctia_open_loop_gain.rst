@@ -33,3 +33,5 @@ The pair went to 200/0.6 um and the NMOS cascodes to 16/1 um. The scratch deck o
      - 62.8 deg
 
 On the extraction the model bench fits an open-loop gain of 2116, 2621, 2732, 1840 and 116 at 0.65, 0.81, 0.98, 1.14 and 1.31 V at ff_hot_low, and 2396, 2918, 3007, 1074 and 47 at 0.71, 0.92, 1.14, 1.35 and 1.57 V at ff_hot. That is 1.3 to 1.6 times the earlier fit up to 1.14 V, short of the factor of two that was sought. The phase margin at ff_hot fell 2.6 deg from the schematic (65.4 deg) to the extraction, so it is 0.2 deg below the 63 deg that the redesign kept. The read noise at ff_hot rose by 6.1 e-, from the longer pair's gate capacitance on IN.
+
+The NMOS cascodes then went to 16/0.75 um. On the extraction of that layout (commit following a87e255) ctia_loop read 64.24 deg at ff_hot, 67.66 deg at tt and 69.52 deg at ss_hot, gains 0.643 % at ff_hot on the nominal sample, the model sweep 0.743 % and the noise bench 346.5 e- at ff_hot, so the shorter cascodes give back the margin at the same slope error.
