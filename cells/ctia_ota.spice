@@ -31,7 +31,7 @@ xnbias_deg13 nbias_deg12 VSS VSS sky130_fd_pr__res_high_po_2p85 l=1.4 $ as xnbia
 * cascode gate bias
 xncas_source ncas pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
 xncas_diode ncas ncas VSS VSS sky130_fd_pr__nfet_01v8 w=1.15 l=4 ad=0.33 as=0.33 pd=2.88 ps=2.88 $ splits the 0.45 V start between sinks and cascodes
-xpcas_diode pcas pcas VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, leaves the sources 0.1 V above vdsat
+xpcas_diode pcas pcas VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the former width, so the sources keep less vds and the output reaches 1.3 V at 1.71 V and 85 C; at 4 um the 4 pF code fell to 58.7 deg
 xpcas_sink pcas IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the diode
 
 * tail gate filter

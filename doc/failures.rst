@@ -153,3 +153,6 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - ctia_open_loop_gain
      - ctia_ota and its layout
      - gains, noise, ctia_loop and model on the extraction
+   * - ctia_output_headroom
+     - ctia_ota
+     - inl at ss_hot and ff_hot_low, ctia_loop at ff_hot

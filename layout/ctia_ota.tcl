@@ -105,7 +105,7 @@ set rows [list \
           [list cascode_p2 [mos pfet_01v8 4 1 8] {*}[plain 8 pcas top2 OUT] VDD]] \
     [list [list pbias [mos pfet_01v8 4 2 1] {*}[plain 1 pbias VDD pbias] VDD] \
           [list ncas_source [mos pfet_01v8 4 2 1] {*}[plain 1 pbias VDD ncas] VDD] \
-          [list pcas_diode [mos pfet_01v8 1 2 1] {*}[plain 1 pcas VDD pcas] VDD] \
+          [list pcas_diode [mos pfet_01v8 2 2 1] {*}[plain 1 pcas VDD pcas] VDD] \
           [list nbias_source [mos pfet_01v8 4 2 2] {*}[plain 2 ptail VDD nbias] VDD]] \
     [list [list diode [mos nfet_01v8 4 8 1] {*}[plain 1 IB VSS IB] VSS] \
           [list pbias_sink [mos nfet_01v8 4 8 1] {*}[plain 1 IB VSS pbias] VSS] \
