@@ -2,7 +2,7 @@
 
 A low-noise photocurrent readout channel for a SKY130 microcontroller. It reads an external InGaAs photodiode through a pad, integrates its current on a capacitive transimpedance amplifier (CTIA), amplifies the change by 1, 2 or 4 in a switched-capacitor stage that also holds it, and drives the held voltage into the 5 pF sampling capacitor of the on-chip ADC. It runs from one 1.71 to 1.89 V supply on sky130 1.8 V devices and cap_mim_m3_1 capacitors, and a SystemVerilog sequencer runs reset, integration and sampling.
 
-The CTIA integrates on 1 to 16 units of 0.25 pF. The units that a gain code leaves out of the feedback path are switched onto the CTIA output as load, so the amplifier's noise bandwidth narrows as its gain rises. ctia_ota also carries 12 pF of MIM at its output at every code, which sets most of that bandwidth, so the switched units now lower the read noise at the highest gain by about 4 % (doc/datasheet.rst, Noise). The CTIA and gain-stage arrangement descends from the interface CTIA and sensitivity-adjustment stage of Lee, Park, Lee and Kim, "Design of a Prototype 64-Channel ROIC for SWIR Imaging Sensor Applications", Section II (Circuit Implementation).
+The CTIA integrates on 1 to 16 units of 0.25 pF. The units that a gain code leaves out of the feedback path are switched onto the CTIA output as load, so the amplifier's noise bandwidth narrows as its gain rises. They are its only output load: ctia_ota carries no fixed capacitance. In the noise bench runs of commit 62a5c3e the read noise at the highest gain rose by 16 to 18 % with the unused units disconnected (project row switched_units_share, at least 12 %). The CTIA and gain-stage arrangement descends from the interface CTIA and sensitivity-adjustment stage of Lee, Park, Lee and Kim, "Design of a Prototype 64-Channel ROIC for SWIR Imaging Sensor Applications", Section II (Circuit Implementation).
 
 ```
  detector  pad            CTIA                     gain stage, S/H            driver             ADC
@@ -17,6 +17,8 @@ The CTIA integrates on 1 to 16 units of 0.25 pF. The units that a gain code leav
 ```
 
 ## Results
+
+The table below and doc/datasheet.rst still give the figures of commit 07bfa48, when ctia_ota carried a fixed 12 pF load. The channel was redesigned without it (review findings R10 and R11). `.ci/run` on a clean clone of commit 8c878a1 ended `SIGNOFF OPEN core` (only the items of signoff/pending) and `SIGNOFF PASS readout` in 29 min, with every row met at every corner. The tables and the datasheet have not yet been updated from that run.
 
 doc/datasheet.rst is the integrator's reference manual, with the pins, timing, operating conditions, electrical characteristics at every corner and the main curves. The table below gives the worst figure over the corners tt, ss_cold, ss_hot, ff_hot and ff_hot_low, and over the mismatch samples where a row has them, from spec/values.csv of `signoff run` on both configurations in `make test` on a clean clone of commit 07bfa48 (2026-12-23). ctia_ota and int_bank are drawn and every bench simulates their extracted netlists; bias, gain_ota, gain_net, drv_ota and drv_net are schematics with estimated wire loads (signoff words every such verdict "on the schematic"). Read noise is an estimate from .noise in the two sampling states, since ngspice has no periodic noise analysis.
 
