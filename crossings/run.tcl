@@ -11,18 +11,24 @@ set commit [string trim [exec git rev-parse --short HEAD]]
 set dirty [expr {[string trim [exec git status --porcelain --untracked-files=no]] ne ""}]
 set failures 0
 
-# rows held at every corner; stretch rows and rows of named corners are printed only
-set handle [open signoff/readout.limits.toml r]
-set limits [read $handle]
-close $handle
+# rows held at every corner, the locked ones and the project's own; stretch
+# rows and rows of named corners are printed only
 set held {}
-foreach block [lrange [split [regsub -all {\[\[spec\]\]} $limits \x01] \x01] 1 end] {
-    if {![regexp -line {^name = "([^"]+)"} $block -> row]} {
-        error "a spec block of signoff/readout.limits.toml has no name"
+foreach file {signoff/readout.limits.toml signoff/readout.toml} {
+    set handle [open $file r]
+    set limits [read $handle]
+    close $handle
+    foreach block [lrange [split [regsub -all {\[\[spec\]\]} $limits \x01] \x01] 1 end] {
+        if {![regexp -line {^name = "([^"]+)"} $block -> row]} {
+            error "a spec block of $file has no name"
+        }
+        if {![regexp -line {^(stretch = true|corners = )} $block]} {
+            lappend held $row
+        }
     }
-    if {![regexp -line {^(stretch = true|corners = )} $block]} {
-        lappend held $row
-    }
+}
+if {"switched_units_share" ni $held || "read_noise" ni $held} {
+    error "the held rows were not read from signoff/readout.limits.toml and signoff/readout.toml"
 }
 
 # figures as the benches print them, rows as signoff judges them
@@ -78,7 +84,7 @@ foreach {corner process vdd temp passives} {
     lappend lines "   * - $corner" "     - $process" "     - $vdd V" "     - $temp C" "     - $passives"
 }
 lappend lines "" "Rows" "----" ""
-lappend lines "Rows marked as held must be met at every corner. The others are printed only: stretch rows, and rows that the specification holds at named corners (function_tt and power at tt alone)."
+lappend lines "Rows marked as held, the locked rows and the project's own, must be met at every corner. The others are printed only: stretch rows, and rows that the specification holds at named corners (function_tt and power at tt alone)."
 lappend lines ""
 lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Row" "     - Corner" "     - Figure" "     - Verdict" "     - Held here"
 foreach row [lsort [array names rows]] {

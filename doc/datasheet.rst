@@ -14,7 +14,7 @@ Block diagram
     1 pF ---[]--- IN --+--|-\ ctia_ota    Cs 4/8/16 u  |-\ gain_ota   Cin 4 u  |-\ drv_ota
                        |  |  >----+-------||-----+----|  >----+-----||----+---|  >----+--- OUT --/ -- 5 pF
             VREF ------)--|+/     |  int_bank    |    |+/     | Cfb 4 u  |   |+/     | Cf 4 u
-                       |        12 pF            |   VREFS    |          |  VREF     |
+                       |                         |   VREFS    |          |  VREF     |
                        +--N u ----+              +---||-------+          +---||------+
                           16-N u on the output as load
    IBIAS -- bias -- one current for each OTA
@@ -166,7 +166,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below are from ``signoff run`` of commit 07bfa48 (``make test`` on a clean clone, 2026-12-23) at the five locked corners, with ctia_ota and int_bank simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads. Typical is tt. Worst is the worst corner and, for the rows with mismatch samples, the worst sample. The source column says whether a figure comes from the transistors (extracted core), the fitted model or the logic flow.
+The figures below are from ``signoff run`` of commit 4c81f1d at the five locked corners, on a clean clone after ``make rtl layout`` (2026-12-24), with ctia_ota and int_bank simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads. The circuits, benches and sequencer of that commit are those of commit 8c878a1, whose clean-clone ``.ci/run`` ended SIGNOFF PASS for readout. Typical is tt. Worst is the worst corner and, for the rows with mismatch samples, the worst sample, whose typical figure is the worst of the samples at tt. The source column says whether a figure comes from the transistors (extracted core), the fitted model or the logic flow.
 
 .. list-table::
    :header-rows: 1
@@ -180,135 +180,147 @@ The figures below are from ``signoff run`` of commit 07bfa48 (``make test`` on a
      - Source
    * - read noise, input-referred
      - 0.25 pF, 4x, 1 pF detector
-     - 295.5 e-
-     - 351.7 e- (ff_hot_low)
+     - 293.4 e-
+     - 347.4 e- (ff_hot)
      - 400 e-
      - transistors, .noise estimate
    * - read noise, unused units disconnected
      - as above, for comparison
-     - 309.1 e-
-     - 365.7 e- (ff_hot_low)
+     - 346.2 e-
+     - 409.2 e- (ff_hot)
      -
+     - transistors, .noise estimate
+   * - rise of the read noise with the units disconnected (switched_units_share)
+     - as above
+     - 18.0 %
+     - 15.9 % (ss_cold, ff_hot_low)
+     - at least 12 %
      - transistors, .noise estimate
    * - CTIA reset kT/C, removed by the clamp
      - as above
-     - 694.1 e-
-     - 771.4 e- (ss_hot)
+     - 836.1 e-
+     - 939.3 e- (ff_hot)
      -
      - transistors, .noise estimate
    * - conversion gain
      - 0.25 pF, 4x
-     - 2.549 uV/e-
+     - 2.550 uV/e-
      -
      - 2.563 uV/e- nominal
      - transistors
    * - held gain against 0.25 pF (function_tt)
-     - N = 1, 4x, 2.5 nA
-     - -0.549 %
+     - N = 1 at 1x and 4x, N = 4 at 4x
+     - -0.571 %
      -
      - 2 %
      - transistors
    * - held gain against the kit unit (function_corners)
-     - N = 1 and 4, 4x
-     - -0.551 %
-     - -0.782 % (ff_hot)
+     - as above
+     - -0.573 %
+     - -0.738 % (ff_hot)
      - 2 %
      - transistors
    * - code slope against N kit units (slope_match)
      - 16 codes, 10 samples
-     - 0.602 %
-     - 0.820 % (ff_hot, sample 6)
+     - 0.618 % (sample 1)
+     - 0.784 % (ff_hot, sample 1)
      - 1 %
      - transistors
    * - held stage gain (stage_gain_match)
      - 1x, 2x, 4x, 10 samples
-     - 0.134 %
-     - 0.165 % (ss_cold, sample 2)
+     - 0.178 % (sample 2)
+     - 0.195 % (ss_hot, sample 2)
      - 1 %
      - transistors
    * - held slope of every setting (model_sweep_slope)
      - 16 codes at 1x, 2x, 4x
-     - 0.587 %
-     - 0.824 % (ff_hot)
+     - 0.593 %
+     - 0.779 % (ff_hot)
      - 1 %
      - fitted model
    * - INL at 1x (inl)
      - 0.25 pF, 10 nA ramp, 0.8 V
-     - 0.012 %FS
-     - 0.039 %FS (ss_hot)
+     - 0.019 %FS
+     - 0.052 %FS (ss_hot)
      - 0.2 %FS
      - transistors
    * - INL at 4x
      - 0.25 pF, 2.75 nA ramp, 0.8 V
-     - 0.012 %FS
-     - 0.026 %FS (ss_hot)
+     - 0.021 %FS
+     - 0.046 %FS (ss_hot)
      -
      - transistors
    * - INL of every setting (model_sweep_inl)
      - held outputs, 0.8 V
      - 0.002 %FS
-     - 0.006 %FS (ff_hot_low)
+     - 0.004 %FS (ss_hot)
      - 0.2 %FS
      - fitted model
    * - carry of a full-scale frame into the next
      - dark after full scale, 1x
-     - 0.058 %FS
-     - 0.069 %FS (ff_hot)
+     - 0.002 %FS
+     - 0.003 %FS (ff_hot)
      -
+     - transistors
+   * - carry of an overload (overload_carry)
+     - dark after 25 nA at N = 1, 4x
+     - 0.055 %FS
+     - 0.077 %FS (ff_hot_low)
+     - 0.1 %FS
      - transistors
    * - detector bias error, IN - VREF (bias_error)
      - 3 sigma of 30 samples
-     -
-     - -5.30 mV (ff_hot)
+     - -4.45 mV
+     - -4.57 mV (ss_hot)
      - 15 mV
      - transistors
    * - driver settling to 1 mV (settle)
      - 0.8 V into 5 pF, ADC kick
-     - 156.0 ns
-     - 203.7 ns (ff_hot_low)
+     - 154.0 ns
+     - 210.3 ns (ff_hot_low)
      - 250 ns
      - transistors
    * - supply power (power)
      - frame average
-     - 0.917 mW
-     - 0.966 mW (ff_hot)
+     - 1.089 mW
+     - 1.147 mW (ff_hot)
      - 1.4 mW at tt
      - transistors
    * - CTIA phase margin (ctia_stable)
      - every code, gain and state
-     - 69.6 deg
-     - 68.5 deg (ff_hot)
+     - 65.1 deg
+     - 62.1 deg (ff_hot)
      - 60 deg
      - transistors
    * - gain stage phase margin (gain_stable)
      - 1x, 2x, 4x and reset
-     - 81.9 deg
-     - 71.3 deg (ff_hot)
+     - 91.7 deg
+     - 75.6 deg (ff_hot)
      - 60 deg
      - transistors
    * - driver phase margin (driver_stable)
      - into 5 pF, every state
-     - 74.2 deg
-     - 69.1 deg (ff_hot)
+     - 76.4 deg
+     - 69.7 deg (ff_hot)
      - 60 deg
      - transistors
    * - model against transistors (model_agreement)
      - 2.5, 5, 10 nA at N = 1, 1x
-     - 0.080 %
-     - 0.115 % (ss_hot)
+     - 0.090 %
+     - 0.155 % (ss_hot)
      - 1 %
      - fitted model and transistors
 
-Power at the corners other than tt is printed by the frame bench and held to no row. The bias error has no typical figure, because its row is a statistic over the mismatch samples at each corner.
+Power at the corners other than tt is printed by the frame bench and held to no row. The bias error has no single typical figure, because its row is a statistic over the mismatch samples at each corner. At tt it spans -4.45 to +3.80 mV at 3 sigma.
 
-The conversion gain at tt is the nominal 2.563 uV/e- times (1 - 0.549 %), from function_tt. The noise bench measures its own held gain in the same way.
+The conversion gain at tt is the held gain that the noise bench measures at 0.25 pF and 4x. The frame bench's lit frame at code 0 and 4x reads 0.466 % below the nominal 2.563 uV/e- at tt.
 
 Noise
 -----
 
 Read noise is referred to the input at 0.25 pF and 4x, the highest gain. ngspice has no periodic noise analysis, so it is an estimate from .noise in the two states that freeze noise: the clamp (RST_S released while the CTIA integrates) and the sample (SMP opening while the gain stage tracks). Below 100 kHz, where the two events are correlated, the output spectrum takes the window weight 4 sin^2(pi f T) with T = 20 us, and above it the two events' variances add. The CTIA reset kT/C is removed by the clamp and is reported beside the figure. The noise of the gain-stage and driver resets frozen at the clamp counts in it.
 
-.. image:: noise.png
+The unused integration units are the CTIA's only output load. ctia_ota carries no fixed capacitance, so at 0.25 pF the fifteen unused units (3.75 pF) set the CTIA's noise bandwidth. The noise bench runs each state a second time with the unused units disconnected, for comparison. The rise is the technique's share, held by the project row switched_units_share to at least 12 % at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -316,37 +328,51 @@ Read noise is referred to the input at 0.25 pF and 4x, the highest gain. ngspice
    * - Corner
      - read noise
      - unused units disconnected
+     - rise
      - CTIA reset kT/C, excluded
+     - CTIA lag at code 0
      - reset kT/C left in the window, estimate
    * - tt
-     - 295.5 e-
-     - 309.1 e-
-     - 694.1 e-
-     - 59 e-
+     - 293.4 e-
+     - 346.2 e-
+     - 18.0 %
+     - 836.1 e-
+     - 98.2 ns
+     - 0.7 e-
    * - ss_cold
-     - 264.4 e-
-     - 275.4 e-
-     - 611.9 e-
-     - 32 e-
+     - 245.3 e-
+     - 284.2 e-
+     - 15.9 %
+     - 712.7 e-
+     - 84.0 ns
+     - 0.2 e-
    * - ss_hot
-     - 338.2 e-
-     - 352.5 e-
-     - 771.4 e-
-     - 85 e-
+     - 332.2 e-
+     - 385.2 e-
+     - 16.0 %
+     - 920.8 e-
+     - 111.4 ns
+     - 1.7 e-
    * - ff_hot
-     - 332.3 e-
-     - 347.1 e-
-     - 757.7 e-
-     - 86 e-
+     - 347.4 e-
+     - 409.2 e-
+     - 17.8 %
+     - 939.3 e-
+     - 109.9 ns
+     - 1.6 e-
    * - ff_hot_low
-     - 351.7 e-
-     - 365.7 e-
-     - 753.0 e-
-     - 91 e-
+     - 341.0 e-
+     - 395.4 e-
+     - 15.9 %
+     - 900.3 e-
+     - 113.1 ns
+     - 1.8 e-
 
-The clamp removes the CTIA reset kT/C only as far as the CTIA has settled from its release when the clamp is taken. The charge still on IN then moves onto the feedback capacitor inside the window. The last column estimates that part as the reset kT/C times exp(-0.7 us / tau), with tau the CTIA's lag at code 0 fitted by the model bench at the same corner (238 to 331 ns). Neither .noise state can see it, and it is not counted in the read noise row. Added in quadrature it would give 363 e- at ff_hot_low.
+The clamp removes the CTIA reset kT/C only as far as the CTIA has settled from its release when the clamp is taken. The charge still on IN then moves onto the feedback capacitor inside the window. The last column estimates that part as the reset kT/C times exp(-0.7 us / tau), with tau the CTIA's lag at code 0 fitted by the model bench at the same corner. It is at most 1.9 e-, so the read noise would not change at the precision given if it were counted. Neither .noise state can see it, and it is not counted in the read noise row.
 
-The plot shows the breakdown by block at ff_hot_low, from the noise bench of the same run. The CTIA sinks and input pair, the gain stage and the driver make most of the variance. Switching the unused units onto the CTIA output lowers the figure by about 4 %, because ctia_ota's own 12 pF of MIM at its output sets most of the CTIA's bandwidth at every code.
+.. image:: noise.png
+
+The plot shows the breakdown by block at ff_hot, the worst corner, from the noise bench of the same run. At ff_hot the CTIA sinks make 232.4 e-, the CTIA input pair 175.4 e-, the gain stage 111.0 e-, the rest of the CTIA 93.5 e-, the pad 85.3 e-, the driver 62.4 e- and the bank's open select switches 54.2 e-. The unused units narrow the CTIA's bandwidth, so they lower only the CTIA's share. The gain stage's share rises with the load (89.7 e- with the units disconnected), and the pad's and the bank's, which are leakage shot noise that grows with temperature, do not move.
 
 Detector and references
 -----------------------
@@ -364,32 +390,32 @@ VREF and VREFS are noiseless in the benches. The noise bench measures the transf
      - white density allowed at VREF alone
      - at VREFS alone
    * - tt
-     - 15.31 e-
-     - 8.11 e-
-     - 17.6 nV/rtHz
-     - 33.2 nV/rtHz
+     - 23.95 e-
+     - 8.37 e-
+     - 11.3 nV/rtHz
+     - 32.5 nV/rtHz
    * - ss_cold
-     - 17.06 e-
-     - 8.91 e-
-     - 17.6 nV/rtHz
+     - 25.87 e-
+     - 9.36 e-
+     - 12.2 nV/rtHz
      - 33.7 nV/rtHz
    * - ss_hot
-     - 15.03 e-
-     - 7.98 e-
-     - 14.2 nV/rtHz
-     - 26.8 nV/rtHz
+     - 23.24 e-
+     - 8.26 e-
+     - 9.6 nV/rtHz
+     - 27.0 nV/rtHz
    * - ff_hot
-     - 14.09 e-
-     - 7.53 e-
-     - 15.8 nV/rtHz
-     - 29.6 nV/rtHz
+     - 22.54 e-
+     - 7.80 e-
+     - 8.8 nV/rtHz
+     - 25.4 nV/rtHz
    * - ff_hot_low
-     - 14.59 e-
-     - 8.29 e-
-     - 13.1 nV/rtHz
-     - 23.0 nV/rtHz
+     - 22.76 e-
+     - 8.52 e-
+     - 9.2 nV/rtHz
+     - 24.5 nV/rtHz
 
-VREF and VREFS with at most 10 nV/rtHz of white noise each at the pins keep the read noise under 400 e- at every corner (390 e- at ff_hot_low, adding the three in quadrature). The bench's own sources, 50 ohm with 100 nF at the pin, add 3.7 e- at most. Flicker noise of the references was not characterised.
+VREF and VREFS with at most 8 nV/rtHz of white noise each at the pins keep the read noise under 400 e- at every corner (396.4 e- at ff_hot, adding the three in quadrature). VREF reaches the output with the CTIA's noise gain over its whole bandwidth, so its allowance is the tighter one. The bench's own sources, 50 ohm with 100 nF at the pin, add 3.9 e- at most. Flicker noise of the references was not characterised.
 
 Absolute gain
 -------------
@@ -407,7 +433,9 @@ The 48 gain settings (16 codes at 1x, 2x and 4x) are characterised on the real-n
 
 .. image:: sweep.png
 
-Over all 48 settings the fitted model's held slope lies within 0.824 % of G T / (N C_kit) (ff_hot, code 0 at 1x) and its INL within 0.006 %FS, from the model bench of the same run. The worst setting is code 0, where the CTIA's feedback factor is least, so its finite gain and its lag weigh most. The 2x and 4x Cs groups carry trims of +0.2 % and +0.45 % against the gain that their tracking loops lose to the lag frozen when SMP opens and to their finite gain. doc/sweep.png is drawn from the ``make sweep`` run of commit df0d341, whose figures are those of doc/sweep.rst. The circuits and benches have not changed since that commit.
+Over all 48 settings the fitted model's held slope lies within 0.779 % of G T / (N C_kit) (ff_hot, code 0 at 4x) and its INL within 0.004 %FS, from the model bench of the same run. doc/sweep.rst and doc/sweep.png come from the ``make sweep`` run of the same commit, whose figures are the same. The worst setting is code 0, where the CTIA's feedback factor is least, so its finite gain weighs most.
+
+The 2x and 4x Cs groups carry trims of +0.2 % and +0.45 % against the gain that their tracking loops lose to finite gain and to the lag frozen when SMP opens (51 to 90 ns at 4x over the corners, fitted by the model bench). The trims are right for a steady photocurrent. A light pulse that ends before SMP opens leaves the tracking loop with no lag, so it reads up to 0.2 % high at 2x and 0.45 % high at 4x. The 1x gain has no trim.
 
 Output and settling
 -------------------
@@ -418,7 +446,7 @@ The settle bench steps the driver's input by 0.8 V both ways into the 5 pF load,
 
 .. image:: frame.png
 
-The frame bench runs the whole channel under readout_ctrl (in ngspice's d_cosim) from a supply and reference ramp: three blank frames, a dark frame, a full-scale frame, a dark frame, and dark and lit frames at code 0 and 4x and at code 3 and 4x, with the ADC's switch and capacitor at OUT.
+The frame bench runs the whole channel under readout_ctrl (in ngspice's d_cosim) from a supply and reference ramp: three blank frames, a dark frame, a full-scale frame (10 nA, code 0, 1x), a dark frame, then at code 0 and 4x a dark frame, a lit frame (2.5 nA), an overload window (25 nA, ten times full scale) and two dark frames, and last a dark and a lit frame at code 3 and 4x (6.25 nA), with the ADC's switch and capacitor at OUT. At tt the dark frame after full scale moves by 0.002 % of full scale (carry_pct) and the first dark frame after the overload by 0.055 % (overload_carry), and the second dark frame after it is back within 0.0001 %.
 
 Sequencer implementation
 ------------------------
@@ -447,7 +475,7 @@ readout_ctrl is synthesisable SystemVerilog (rtl/readout_ctrl.sv) and goes throu
      - 0
      - 0
 
-The figures are from the flow and logic benches of the same run. The routed block has 213 cells, 70 taps and 43 flip-flops among them, on a die of 6,553 um^2 at 41 % utilisation (the flow's own report in the same run). The flow's own LVS step fails as installed and was not run, and the routed block is not merged with the analog layout.
+The figures are from the flow and logic benches of the same run. The routed block has 213 cells, 70 taps and 43 flip-flops among them, in a core of 5,140 um^2 at 41 % utilisation (the flow's own report in the same run). The flow's own LVS step fails as installed and was not run, and the routed block is not merged with the analog layout.
 
 Layout
 ------
@@ -464,10 +492,10 @@ ctia_ota and int_bank are drawn by Magic scripts (layout/ctia_ota.tcl, layout/in
      - 12,229 um^2
      - sixteen 0.25 pF units in a 4 x 4 array inside a dummy ring, the groups of 1, 1, 2, 4 and 8 about one centroid, bottom plates on OUT
    * - ctia_ota
-     - 72,586 um^2
-     - input pair, sinks and sources interdigitated with dummies, guard rings, the 12 pF output load as twelve 1 pF units
+     - 29,613 um^2
+     - input pair, sinks and sources interdigitated with dummies, guard rings, no capacitor at the output
 
-Areas and the core's own rows are from signoff/core.toml in the same run: DRC and LVS pass on both blocks, ctia_ota_stable reads 68.5 deg at worst (ff_hot) and int_bank_match 0.514 % (tt, sample 6) against 1 %. Both blocks are signed off on the project's own extraction, which removes the plate coupling that Magic counts twice for a lone kit MIM unit (README, Layout).
+Areas are the bounding boxes of the GDS that ``make layout`` wrote for the same run. In the same run signoff/core.toml read ctia_ota_stable 62.14 deg at worst (ff_hot) and int_bank_match 0.528 % (tt, sample 1) against 1 %. DRC and LVS of both blocks were not part of that run. They pass in the clean-clone ``.ci/run`` of commit 8c878a1. Both blocks are signed off on the project's own extraction, which removes the plate coupling that Magic counts twice for a lone kit MIM unit (README, Layout).
 
 .. image:: int_bank.png
 
@@ -480,6 +508,6 @@ Not characterised
 - Matching is judged on 10 mismatch samples at four corners for the code slopes and stage gains, and on 30 for the bias error. No larger Monte Carlo run was made.
 - Read noise is an estimate from .noise in two states. The detector's shunt and dark current, the reset kT/C left in the window and the ADC's own kT/C are outside the figure, as stated above.
 - The 48 gain settings are characterised on the fitted model. On transistors the benches cover N = 1 at 1x and 4x (inl, frame), N = 4 at 4x (frame) and every code's slope at the ramp (gains).
-- Overload beyond full scale was not simulated. A hand estimate at ss_cold says that an input above about 29 times full scale at 1x reads dark, because the CTIA saturates before the clamp and the window then sees no change, so the ADC cannot tell a very bright input from a dark one.
+- Overload was simulated at 25 nA, ten times full scale at N = 1 and 4x, only. A 100 nA window at 4x stops ngspice when IN falls onto the bench pad's ESD diode, so it was not characterised. Overload at 1x and 2x and a gain change right after an overload were not simulated. Charge that saturates the CTIA before the clamp is lost to the window, so by a hand estimate at ss_cold an input above about 29 times full scale at 1x reads dark, and the ADC cannot tell a very bright input from a dark one.
 - Supply rejection, the response to noise on VDD, and start-up from a supply ramp faster than 10 us were not characterised.
-- Only the five locked corners and the four crossings of ``make crossings`` were simulated. At the crossings (doc/crossings.rst, the run of commit 07bfa48) every held row was met, with 344.1 e- of read noise at worst (tt, 85 C, 1.71 V, passives high).
+- Only the five locked corners and the four crossings of ``make crossings`` were simulated. @CROSS@

@@ -2,14 +2,14 @@
 
 A low-noise photocurrent readout channel for a SKY130 microcontroller. It reads an external InGaAs photodiode through a pad, integrates its current on a capacitive transimpedance amplifier (CTIA), amplifies the change by 1, 2 or 4 in a switched-capacitor stage that also holds it, and drives the held voltage into the 5 pF sampling capacitor of the on-chip ADC. It runs from one 1.71 to 1.89 V supply on sky130 1.8 V devices and cap_mim_m3_1 capacitors, and a SystemVerilog sequencer runs reset, integration and sampling.
 
-The CTIA integrates on 1 to 16 units of 0.25 pF. The units that a gain code leaves out of the feedback path are switched onto the CTIA output as load, so the amplifier's noise bandwidth narrows as its gain rises. They are its only output load: ctia_ota carries no fixed capacitance. In the noise bench runs of commit 62a5c3e the read noise at the highest gain rose by 16 to 18 % with the unused units disconnected (project row switched_units_share, at least 12 %). The CTIA and gain-stage arrangement descends from the interface CTIA and sensitivity-adjustment stage of Lee, Park, Lee and Kim, "Design of a Prototype 64-Channel ROIC for SWIR Imaging Sensor Applications", Section II (Circuit Implementation).
+The CTIA integrates on 1 to 16 units of 0.25 pF. The units that a gain code leaves out of the feedback path are switched onto the CTIA output as load, so the amplifier's noise bandwidth narrows as its gain rises. They are its only output load: ctia_ota carries no fixed capacitance. In the noise bench of the run behind the results table the read noise at the highest gain rose by 15.9 to 18.0 % over the corners with the unused units disconnected (project row switched_units_share, at least 12 %). The CTIA and gain-stage arrangement descends from the interface CTIA and sensitivity-adjustment stage of Lee, Park, Lee and Kim, "Design of a Prototype 64-Channel ROIC for SWIR Imaging Sensor Applications", Section II (Circuit Implementation).
 
 ```
  detector  pad            CTIA                     gain stage, S/H            driver             ADC
   1 pF ---[]--- IN --+--|-\ ctia_ota    Cs 4/8/16 u  |-\ gain_ota   Cin 4 u  |-\ drv_ota
                      |  |  >----+-------||-----+----|  >----+-----||----+---|  >----+--- OUT --/ -- 5 pF
           VREF ------)--|+/     |  int_bank    |    |+/     | Cfb 4 u  |   |+/     | Cf 4 u
-                     |        12 pF            |   VREFS    |          |  VREF     |
+                     |                         |   VREFS    |          |  VREF     |
                      +--N u ----+              +---||-------+          +---||------+
                         16-N u on the output as load
  IBIAS -- bias -- 5 uA into each OTA
@@ -18,49 +18,51 @@ The CTIA integrates on 1 to 16 units of 0.25 pF. The units that a gain code leav
 
 ## Results
 
-The table below and doc/datasheet.rst still give the figures of commit 07bfa48, when ctia_ota carried a fixed 12 pF load. The channel was redesigned without it (review findings R10 and R11). `.ci/run` on a clean clone of commit 8c878a1 ended `SIGNOFF OPEN core` (only the items of signoff/pending) and `SIGNOFF PASS readout` in 29 min, with every row met at every corner. The tables and the datasheet have not yet been updated from that run.
-
-doc/datasheet.rst is the integrator's reference manual, with the pins, timing, operating conditions, electrical characteristics at every corner and the main curves. The table below gives the worst figure over the corners tt, ss_cold, ss_hot, ff_hot and ff_hot_low, and over the mismatch samples where a row has them, from spec/values.csv of `signoff run` on both configurations in `make test` on a clean clone of commit 07bfa48 (2026-12-23). ctia_ota and int_bank are drawn and every bench simulates their extracted netlists; bias, gain_ota, gain_net, drv_ota and drv_net are schematics with estimated wire loads (signoff words every such verdict "on the schematic"). Read noise is an estimate from .noise in the two sampling states, since ngspice has no periodic noise analysis.
+doc/datasheet.rst is the integrator's reference manual, with the pins, timing, operating conditions, electrical characteristics at every corner and the main curves. The table below gives the worst figure over the corners tt, ss_cold, ss_hot, ff_hot and ff_hot_low, and over the mismatch samples where a row has them, from spec/values.csv of `signoff run --only spec` on both configurations, on a clean clone of commit 4c81f1d after `make rtl layout` (2026-12-24). Its circuits, benches and sequencer are those of commit 8c878a1, whose clean-clone `.ci/run` ended `SIGNOFF OPEN core` (only the items of signoff/pending) and `SIGNOFF PASS readout` in 29 min 2 s. ctia_ota and int_bank are drawn and every bench simulates their extracted netlists; bias, gain_ota, gain_net, drv_ota and drv_net are schematics with estimated wire loads (signoff words every such verdict "on the schematic"). Read noise is an estimate from .noise in the two sampling states, since ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| read_noise, 0.25 pF and 4x | at most 400 e- | 351.7 e- | ff_hot_low |
-| read_noise_stretch | at most 250 e- | 351.7 e-, missed (stretch, gates nothing) | ff_hot_low |
-| inl, 0.8 V at 0.25 pF and 1x | at most 0.2 %FS | 0.039 %FS | ss_hot |
-| slope_match, 16 codes, 10 samples | at most 1 % | 0.820 % | ff_hot, sample 6 |
-| stage_gain_match, held 1x 2x 4x, 10 samples | at most 1 % | 0.165 % | ss_cold, sample 2 |
-| bias_error, 3 sigma of 30 samples | within 15 mV | -5.30 mV | ff_hot |
-| settle, 0.8 V into 5 pF to 1 mV, with the ADC kicks | at most 250 ns | 203.7 ns | ff_hot_low |
-| power | at most 1.4 mW | 0.917 mW | tt |
-| function_tt, against 0.25 pF | within 2 % | -0.549 % | tt |
-| function_corners, against a kit unit | within 2 % | -0.782 % | ff_hot |
-| ctia_stable, 112 states | at least 60 deg | 68.5 deg | ff_hot |
-| gain_stable | at least 60 deg | 71.3 deg | ff_hot |
-| driver_stable | at least 60 deg | 69.1 deg | ff_hot |
-| model_agreement, 2.5, 5 and 10 nA at N = 1 and 1x | at most 1 % | 0.115 % | ss_hot |
-| model_sweep_slope (project row), 48 settings on the fitted model | at most 1 % | 0.824 % | ff_hot, code 0 at 1x |
-| model_sweep_inl (project row), 48 settings on the fitted model | at most 0.2 %FS | 0.0059 %FS | ff_hot_low |
+| read_noise, 0.25 pF and 4x | at most 400 e- | 347.4 e- | ff_hot |
+| read_noise_stretch | at most 250 e- | 347.4 e-, missed (stretch, gates nothing) | ff_hot |
+| switched_units_share (project row), rise of the read noise with the unused units disconnected | at least 12 % | 15.9 % | ss_cold and ff_hot_low |
+| inl, 0.8 V at 0.25 pF and 1x | at most 0.2 %FS | 0.052 %FS | ss_hot |
+| slope_match, 16 codes, 10 samples | at most 1 % | 0.784 % | ff_hot, sample 1 |
+| stage_gain_match, held 1x 2x 4x, 10 samples | at most 1 % | 0.195 % | ss_hot, sample 2 |
+| bias_error, 3 sigma of 30 samples | within 15 mV | -4.57 mV | ss_hot |
+| settle, 0.8 V into 5 pF to 1 mV, with the ADC kicks | at most 250 ns | 210.3 ns | ff_hot_low |
+| power | at most 1.4 mW | 1.089 mW | tt |
+| function_tt, against 0.25 pF | within 2 % | -0.571 % | tt |
+| function_corners, against a kit unit | within 2 % | -0.738 % | ff_hot |
+| overload_carry (project row), first dark frame after 25 nA at N = 1 and 4x | at most 0.1 % | 0.077 % | ff_hot_low |
+| ctia_stable, 112 states | at least 60 deg | 62.1 deg | ff_hot |
+| gain_stable | at least 60 deg | 75.6 deg | ff_hot |
+| driver_stable | at least 60 deg | 69.7 deg | ff_hot |
+| model_agreement, 2.5, 5 and 10 nA at N = 1 and 1x | at most 1 % | 0.155 % | ss_hot |
+| model_sweep_slope (project row), 48 settings on the fitted model | at most 1 % | 0.779 % | ff_hot, code 0 at 4x |
+| model_sweep_inl (project row), 48 settings on the fitted model | at most 0.2 %FS | 0.0041 %FS | ss_hot |
 | logic_tests | 0 failures | 0 | Icarus |
 | logic_reset | 0 unknowns | 0 | Icarus |
 | logic_setup, slow and fast, 5 % derate | at least 0 ns | 68.03 ns | OpenROAD flow |
 | logic_hold, slow and fast, 5 % derate | at least 0 ns | 0.124 ns | OpenROAD flow |
 | logic_routed | 0 violations | 0 | OpenROAD flow |
-| ctia_ota_stable (signoff/core.toml) | at least 60 deg | 68.5 deg | ff_hot |
-| int_bank_match (signoff/core.toml), 10 samples | at most 1 % | 0.514 % | tt, sample 6 |
+| ctia_ota_stable (signoff/core.toml) | at least 60 deg | 62.1 deg | ff_hot |
+| int_bank_match (signoff/core.toml), 10 samples | at most 1 % | 0.528 % | tt, sample 1 |
 
-The last lines of that run were `SIGNOFF OPEN core` and `SIGNOFF PASS readout`. Every row is met at every corner it is held at, and every planted fault of signoff/readout.toml is caught. signoff/core.toml stays open on one item of signoff/pending, the planted fault bank_units_exchanged, which no check can catch because an exchange of two identical units between groups leaves the extracted netlist unchanged.
+Every row is met at every corner it is held at. signoff/core.toml stays open on the items of signoff/pending: the five rows of the blocks not yet drawn (gain_ota_stable, gain_net_match, drv_ota_stable, drv_net_settle, bias_power) and the planted fault bank_units_exchanged, which no check can catch because an exchange of two identical units between groups leaves the extracted netlist unchanged. The planted faults were not rerun for this table; every planted fault of signoff/readout.toml was caught in the `.ci/run` of commit 8c878a1.
 
-The read noise by corner, with the figure for the unused units disconnected, the reset kT/C reported beside it and the breakdown by block, is in the datasheet. At the worst corner the CTIA sinks make 193 e-, the gain stage 165 e-, the CTIA input pair 140 e- and the driver 131 e-.
+The CTIA carries no fixed load. Its redesign aimed at 360 e- of read noise and 63 deg of CTIA phase margin at every corner. The read noise reaches 347.4 e- at worst. The phase margin missed its aim: 62.14 deg at ff_hot, worst at the 4 pF code integrating at 4x, after the attempts that doc/failures/ records (ctia_cascode_length: 60.5 deg, ctia_regular_pair: 62.4 deg, ctia_open_loop_gain: 62.8 deg, ctia_output_headroom: 58.7 deg with the wider pcas diode). The design kept is the best of them that meets 400 e-, and it meets the 60 deg row at every corner and crossing.
 
-The frame bench runs the whole channel under readout_ctrl in d_cosim: supply and references ramp together over 10 us, RST_N is released at 20 us, three blank frames pass, then a dark frame, a full-scale frame (10 nA, code 0, 1x), a dark frame, a dark and a lit frame at code 0 and 4x (2.5 nA), and a dark and a lit frame at code 3 and 4x (6.25 nA). The ADC is a kit transmission gate driven from VALID and 5 pF, precharged between samples to the end of the range away from the next held output, so OUT takes the kick of every sample. The output is held at VALID's falling edge, and each lit frame is referred to the dark frame at the same code and gain. carry_pct (the second dark frame against the first, in percent of full scale) was 0.058 % at tt and 0.069 % at worst (ff_hot), and drift_mv (the last blank frame against the first valid dark frame) -0.012 mV at tt. doc/frame.png is drawn from the tt run.
+The read noise by corner, with the figure for the unused units disconnected, the reset kT/C reported beside it and the breakdown by block, is in the datasheet. At ff_hot, the worst corner, the CTIA sinks make 232.4 e-, the CTIA input pair 175.4 e-, the gain stage 111.0 e-, the rest of the CTIA 93.5 e-, the pad 85.3 e-, the driver 62.4 e- and the bank's open select switches 54.2 e-.
+
+The frame bench runs the whole channel under readout_ctrl in d_cosim: supply and references ramp together over 10 us, RST_N is released at 20 us, three blank frames pass, then a dark frame, a full-scale frame (10 nA, code 0, 1x), a dark frame, then at code 0 and 4x a dark frame, a lit frame (2.5 nA), an overload window (25 nA) and two dark frames, and last a dark and a lit frame at code 3 and 4x (6.25 nA). The ADC is a kit transmission gate driven from VALID and 5 pF, precharged between samples to the end of the range away from the next held output, so OUT takes the kick of every sample. The output is held at VALID's falling edge, and each lit frame is referred to the dark frame at the same code and gain. carry_pct (the second dark frame against the first, in percent of full scale) was 0.002 % at tt and 0.003 % at worst (ff_hot), overload_carry_pct 0.055 % at tt, and drift_mv (the last blank frame against the first valid dark frame) -0.007 mV at tt. doc/frame.png is drawn from the tt run.
 
 ![frame bench at tt](doc/frame.png)
 
 ## Model and sweep
 
-model/channel_model.sv is a real-number SystemVerilog model of the channel that runs in Icarus: the CTIA integrating on the fitted capacitance of each code with its level-dependent open-loop gain, lag, leakage, release step and swing limits, the clamp, the gain stage's held gain, lag and pedestals at 1x, 2x and 4x, and the driver. It reads its parameters from a text file of `name value` lines (`+params=FILE`, model/nominal.params by default), and a missing, unknown or garbled entry stops it. The model bench (model/fit.tcl, a command bench of signoff/readout.toml) simulates the channel's blocks at each corner through signoff's netlist, fits the parameters, runs the model and the transistor channel at 2.5, 5 and 10 nA at N = 1 and 1x and prints err_pct, then sweeps the fitted model over all 48 gain settings and prints the worst slope error and INL, which two project rows hold to the specification's 1 % and 0.2 %FS. `make sweep` runs it at every corner and writes every setting's figures to doc/sweep.rst (last run at commit df0d341), and doc/sweep.png plots them.
+model/channel_model.sv is a real-number SystemVerilog model of the channel that runs in Icarus: the CTIA integrating on the fitted capacitance of each code with its level-dependent open-loop gain, lag, leakage, release step and swing limits, the clamp, the gain stage's held gain, lag and pedestals at 1x, 2x and 4x, and the driver. It reads its parameters from a text file of `name value` lines (`+params=FILE`, model/nominal.params by default), and a missing, unknown or garbled entry stops it. The model bench (model/fit.tcl, a command bench of signoff/readout.toml) simulates the channel's blocks at each corner through signoff's netlist, fits the parameters, runs the model and the transistor channel at 2.5, 5 and 10 nA at N = 1 and 1x and prints err_pct, then sweeps the fitted model over all 48 gain settings and prints the worst slope error and INL, which two project rows hold to the specification's 1 % and 0.2 %FS. `make sweep` runs it at every corner and writes every setting's figures to doc/sweep.rst (last run at commit 4c81f1d, worst slope error -0.779 % at ff_hot, code 0 at 4x), and doc/sweep.png plots them.
 
-The sweep first read -1.40 % at code 0 and 4x at ff_hot_low. The CTIA's lag at code 0 had not built up when the clamp came 0.5 us after its release, and the 4x loop's held lag and finite gain added to it. RST_I is now released at cycle 18, 0.7 us before the clamp, and the 2x and 4x Cs groups carry trims of +0.2 % and +0.45 % (doc/failures/model_sweep_slope.rst, doc/failures/ctia_release_carry.rst, review finding M1).
+The sweep first read -1.40 % at code 0 and 4x at ff_hot_low. The CTIA's lag at code 0 had not built up when the clamp came 0.5 us after its release, and the 4x loop's held lag and finite gain added to it. RST_I is now released at cycle 18, 0.7 us before the clamp, and the 2x and 4x Cs groups carry trims of +0.2 % and +0.45 % (doc/failures/model_sweep_slope.rst, doc/failures/ctia_release_carry.rst, review finding M1). That lag of 331 ns came from the CTIA's former fixed load. Without it the model bench fits 84 to 113 ns at code 0, so the release at cycle 18 leaves less than 0.3 % of the lag's build-up inside the window. The trims stay, because they answer the 2x and 4x loops' own held lag (51 to 90 ns at 4x) and finite gain, which did not change.
 
 ## Sequencer and flow
 
@@ -71,15 +73,15 @@ rtl/readout_ctrl.sv is checked by three Icarus testbenches (doc/sequencer.rst): 
 | Block | Area | Drawn by |
 |---|---|---|
 | int_bank | 12,229 um^2 | layout/int_bank.tcl: sixteen 0.25 pF units in a 4 x 4 array inside a dummy ring, the 8-unit group in the two inner columns and the groups of 1, 1, 2 and 4 about the same centroid, bottom plates on OUT, plate switches and select inverters beside the array |
-| ctia_ota | 72,586 um^2 | layout/ctia_ota.tcl: input pair, sinks and sources each interdigitated about one centroid with dummies, guard rings, the 12 pF load as twelve 1 pF units |
+| ctia_ota | 29,613 um^2 | layout/ctia_ota.tcl: input pair, sinks and sources each interdigitated about one centroid with dummies, the sinks' poly degeneration beside them, guard rings, no capacitor at the output |
 
-Areas are from the same run. The scripts use Magic's device generators for the kit devices and draw the wires themselves. doc/int_bank.png and doc/ctia_ota.png are generated by doc/plot_layout.py from the built GDS.
+Areas are the bounding boxes of the GDS that `make layout` wrote in the run of the results table. The scripts use Magic's device generators for the kit devices and draw the wires themselves. doc/int_bank.png and doc/ctia_ota.png are generated by doc/plot_layout.py from the built GDS.
 
 ![int_bank](doc/int_bank.png)
 
 ![ctia_ota](doc/ctia_ota.png)
 
-Both blocks are signed off on the project's own extraction (`extracted` in signoff/core.toml and signoff/readout.toml), which signoff checks against the schematic and against Magic's total capacitance. layout/pex_netlist.tcl takes Magic's flat netlist and removes, once for each MIM device, the plate-to-plate coupling that Magic gives a lone kit unit (11.4 fF for a 0.25 pF unit, 43.5 fF for a 1 pF unit), because the sky130A extraction counts the top-plate contact over the bottom plate as wiring beside a model that already holds the whole unit. On Magic's netlist as it stands, slope_match read 6.25 % at tt. Every other wiring capacitance is kept, and devices and inner nets take their schematic names so that the benches can probe them. doc/failures/int_bank_mim_extraction.rst has the details.
+Both blocks are signed off on the project's own extraction (`extracted` in signoff/core.toml and signoff/readout.toml), which signoff checks against the schematic and against Magic's total capacitance. layout/pex_netlist.tcl takes Magic's flat netlist and removes, once for each MIM device, the plate-to-plate coupling that Magic gives a lone kit unit (11.4 fF for a 0.25 pF unit), because the sky130A extraction counts the top-plate contact over the bottom plate as wiring beside a model that already holds the whole unit. On Magic's netlist as it stands, slope_match read 6.25 % at tt. Every other wiring capacitance is kept, and devices and inner nets take their schematic names so that the benches can probe them. doc/failures/int_bank_mim_extraction.rst has the details.
 
 ## Crossings
 
