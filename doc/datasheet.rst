@@ -270,7 +270,7 @@ The figures below are from ``signoff run`` of commit 4c81f1d at the five locked 
      - transistors
    * - detector bias error, IN - VREF (bias_error)
      - 3 sigma of 30 samples
-     - -4.45 mV
+     - -4.45 to +3.80 mV
      - -4.57 mV (ss_hot)
      - 15 mV
      - transistors
@@ -311,7 +311,7 @@ The figures below are from ``signoff run`` of commit 4c81f1d at the five locked 
      - 1 %
      - fitted model and transistors
 
-Power at the corners other than tt is printed by the frame bench and held to no row. The bias error has no single typical figure, because its row is a statistic over the mismatch samples at each corner. At tt it spans -4.45 to +3.80 mV at 3 sigma.
+Power at the corners other than tt is printed by the frame bench and held to no row. The bias error is the mean less and plus three standard deviations over the 30 mismatch samples at each corner.
 
 The conversion gain at tt is the held gain that the noise bench measures at 0.25 pF and 4x. The frame bench's lit frame at code 0 and 4x reads 0.466 % below the nominal 2.563 uV/e- at tt.
 
@@ -368,11 +368,11 @@ The unused integration units are the CTIA's only output load. ctia_ota carries n
      - 113.1 ns
      - 1.8 e-
 
-The clamp removes the CTIA reset kT/C only as far as the CTIA has settled from its release when the clamp is taken. The charge still on IN then moves onto the feedback capacitor inside the window. The last column estimates that part as the reset kT/C times exp(-0.7 us / tau), with tau the CTIA's lag at code 0 fitted by the model bench at the same corner. It is at most 1.9 e-, so the read noise would not change at the precision given if it were counted. Neither .noise state can see it, and it is not counted in the read noise row.
+The clamp removes the CTIA reset kT/C only as far as the CTIA has settled from its release when the clamp is taken. The charge still on IN then moves onto the feedback capacitor inside the window. The last column estimates that part as the reset kT/C times exp(-0.7 us / tau), with tau the CTIA's lag at code 0 fitted by the model bench at the same corner. It is at most 1.8 e-, so the read noise would not change at the precision given if it were counted. Neither .noise state can see it, and it is not counted in the read noise row.
 
 .. image:: noise.png
 
-The plot shows the breakdown by block at ff_hot, the worst corner, from the noise bench of the same run. At ff_hot the CTIA sinks make 232.4 e-, the CTIA input pair 175.4 e-, the gain stage 111.0 e-, the rest of the CTIA 93.5 e-, the pad 85.3 e-, the driver 62.4 e- and the bank's open select switches 54.2 e-. The unused units narrow the CTIA's bandwidth, so they lower only the CTIA's share. The gain stage's share rises with the load (89.7 e- with the units disconnected), and the pad's and the bank's, which are leakage shot noise that grows with temperature, do not move.
+The plot shows the breakdown by block at ff_hot, the worst corner, from the noise bench of the same run. At ff_hot the CTIA sinks make 232.4 e-, the CTIA input pair 175.4 e-, the gain stage 111.0 e-, the rest of the CTIA 93.5 e-, the pad 85.3 e-, the driver 62.4 e- and the bank's open select switches 54.2 e-. The unused units narrow the CTIA's bandwidth, so they lower only the CTIA's share. The gain stage's share rises with the load (89.7 e- with the units disconnected). The pad's ESD diode and the bank's open select switches, whose leakage noise grows with temperature, do not move.
 
 Detector and references
 -----------------------
@@ -510,4 +510,4 @@ Not characterised
 - The 48 gain settings are characterised on the fitted model. On transistors the benches cover N = 1 at 1x and 4x (inl, frame), N = 4 at 4x (frame) and every code's slope at the ramp (gains).
 - Overload was simulated at 25 nA, ten times full scale at N = 1 and 4x, only. A 100 nA window at 4x stops ngspice when IN falls onto the bench pad's ESD diode, so it was not characterised. Overload at 1x and 2x and a gain change right after an overload were not simulated. Charge that saturates the CTIA before the clamp is lost to the window, so by a hand estimate at ss_cold an input above about 29 times full scale at 1x reads dark, and the ADC cannot tell a very bright input from a dark one.
 - Supply rejection, the response to noise on VDD, and start-up from a supply ramp faster than 10 us were not characterised.
-- Only the five locked corners and the four crossings of ``make crossings`` were simulated. @CROSS@
+- Only the five locked corners and the four crossings of ``make crossings`` were simulated. At the crossings (doc/crossings.rst, the run of commit 3d525be) every held row was met, with 336.1 e- of read noise at worst (tt, 85 C, 1.71 V, passives high) and the least CTIA phase margin, 60.62 deg, at ff, -40 C, 1.89 V with passives low.

@@ -62,7 +62,7 @@ The frame bench runs the whole channel under readout_ctrl in d_cosim: supply and
 
 model/channel_model.sv is a real-number SystemVerilog model of the channel that runs in Icarus: the CTIA integrating on the fitted capacitance of each code with its level-dependent open-loop gain, lag, leakage, release step and swing limits, the clamp, the gain stage's held gain, lag and pedestals at 1x, 2x and 4x, and the driver. It reads its parameters from a text file of `name value` lines (`+params=FILE`, model/nominal.params by default), and a missing, unknown or garbled entry stops it. The model bench (model/fit.tcl, a command bench of signoff/readout.toml) simulates the channel's blocks at each corner through signoff's netlist, fits the parameters, runs the model and the transistor channel at 2.5, 5 and 10 nA at N = 1 and 1x and prints err_pct, then sweeps the fitted model over all 48 gain settings and prints the worst slope error and INL, which two project rows hold to the specification's 1 % and 0.2 %FS. `make sweep` runs it at every corner and writes every setting's figures to doc/sweep.rst (last run at commit 4c81f1d, worst slope error -0.779 % at ff_hot, code 0 at 4x), and doc/sweep.png plots them.
 
-The sweep first read -1.40 % at code 0 and 4x at ff_hot_low. The CTIA's lag at code 0 had not built up when the clamp came 0.5 us after its release, and the 4x loop's held lag and finite gain added to it. RST_I is now released at cycle 18, 0.7 us before the clamp, and the 2x and 4x Cs groups carry trims of +0.2 % and +0.45 % (doc/failures/model_sweep_slope.rst, doc/failures/ctia_release_carry.rst, review finding M1). That lag of 331 ns came from the CTIA's former fixed load. Without it the model bench fits 84 to 113 ns at code 0, so the release at cycle 18 leaves less than 0.3 % of the lag's build-up inside the window. The trims stay, because they answer the 2x and 4x loops' own held lag (51 to 90 ns at 4x) and finite gain, which did not change.
+The sweep first read -1.40 % at code 0 and 4x at ff_hot_low. The CTIA's lag at code 0 had not built up when the clamp came 0.5 us after its release, and the 4x loop's held lag and finite gain added to it. RST_I is now released at cycle 18, 0.7 us before the clamp, and the 2x and 4x Cs groups carry trims of +0.2 % and +0.45 % (doc/failures/model_sweep_slope.rst, doc/failures/ctia_release_carry.rst, review finding M1). That lag of 331 ns came from the CTIA's former fixed load. Without it the model bench fits 84 to 113 ns at code 0, so the release at cycle 18 leaves less than 0.3 % of the lag's build-up inside the window. The trims stay, because they answer the 2x and 4x loops' own held lag (51 to 90 ns at 4x) and finite gain, not the CTIA's lag.
 
 ## Sequencer and flow
 
@@ -85,7 +85,7 @@ Both blocks are signed off on the project's own extraction (`extracted` in signo
 
 ## Crossings
 
-`make crossings` runs every analog bench once, on the nominal sample, at the four crossings of the specification's ranges that the locked corners leave out (ss, -40 C, 1.71 V, passives low; ff, -40 C, 1.89 V, passives low; tt, 85 C, 1.71 V, passives high; tt, -40 C, 1.89 V, passives low), outside CI. doc/crossings.rst is written by it and records the run of commit 07bfa48, after the frame-timing change and the gain-stage trims, where every row held at every corner was met. The worst figures there were 344.1 e- of read noise and -0.663 % of function_corners at tt, 85 C, 1.71 V, and 65.7 deg of driver phase margin and 65.8 deg of CTIA phase margin at ss, -40 C, 1.71 V with passives low.
+`make crossings` runs every analog bench once, on the nominal sample, at the four crossings of the specification's ranges that the locked corners leave out (ss, -40 C, 1.71 V, passives low; ff, -40 C, 1.89 V, passives low; tt, 85 C, 1.71 V, passives high; tt, -40 C, 1.89 V, passives low), outside CI. doc/crossings.rst is written by it and records the run of commit 3d525be, on the channel without the CTIA's fixed load, where every row held at every corner was met, the project's own rows included. The worst figures there were 336.1 e- of read noise, 0.050 %FS of inl, 195.0 ns of settling and 0.074 % of overload_carry at tt, 85 C, 1.71 V with passives high, and 60.62 deg of CTIA phase margin at ff, -40 C, 1.89 V with passives low (reset holding, code 15). The switched units' share there was at least 16.1 %.
 
 ## Pins
 
@@ -116,28 +116,28 @@ readout_ctrl takes clk (10 MHz), rst_n (asserted asynchronously, released on the
 
 ## Bench CPU time
 
-CPU seconds of one run at tt, from `/usr/bin/time signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` with the layouts built, each including about 1 s of signoff's own start-up. The figures for frame, ctia_loop, core_loop, gains, bank, gain_loop, offset, settle and driver_loop are from a clean clone of commit 3a0888c, and those benches have changed since only in their frame timing and the gain stage's trims. inl, noise and logic were timed again at commit cd75035 and the model bench at commit d17b9f9. The flow bench was timed with `/usr/bin/time -v signoff sim signoff/readout.toml flow` (1 min 30 s of wall time on two cores). The whole `make test` of commit 07bfa48 took 19 min 50 s of wall time on 8 cores, against the 30 minutes that CI aims at.
+CPU seconds (user and system) of one run at tt, from `/usr/bin/time signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` on a clean clone of commit 4c81f1d with the layouts built, four benches at a time on 8 cores, each including about 1 s of signoff's own start-up. The flow bench was timed with `/usr/bin/time signoff sim signoff/readout.toml flow` in the same batch (87 s of wall time). The frame bench has grown from 185 s since it gained the overload window and its two dark frames. `signoff run --only spec` of the same clone took 154 s on signoff/core.toml and 1,124 s on signoff/readout.toml on 8 cores. The whole `.ci/run` of commit 8c878a1 took 29 min 2 s, within the 30 minutes that CI aims at.
 
 | Bench | Configuration | CPU at tt | Runs in CI |
 |---|---|---|---|
-| frame | readout | 185 s | 5 |
-| ctia_loop | readout | 150 s | 5 |
-| flow | readout | 119 s | 1 |
-| core_loop | core | 94 s | 5 |
-| model | readout | 82 s | 5, and 5 more under the seven-unit fault |
-| gains | readout | 49 s | 40 |
+| frame | readout | 282 s | 5 |
+| flow | readout | 114 s | 1 |
+| ctia_loop | readout | 113 s | 5 |
+| model | readout | 94 s | 5, and 5 more under the seven-unit fault |
+| core_loop | core | 58 s | 5 |
+| gains | readout | 58 s | 40 |
+| bank | core | 34 s (with the gain stage as load) | 10, and 10 more under the seven-unit fault |
 | noise | readout | 34 s | 5 |
-| bank | core | 23 s (with the gain stage as load) | 10, and 10 more under the seven-unit fault |
-| gain_loop | readout | 15 s | 5, and 5 more under its planted fault |
-| inl | readout | 12.6 s | 5 |
-| offset | readout | 7.9 s | 120 |
-| logic | readout | 5.6 s | 1, and six more under the planted sequencer slips |
-| settle | readout | 4.7 s | 5 |
-| driver_loop | readout | 3.6 s | 5 |
+| inl | readout | 10.6 s | 5 |
+| gain_loop | readout | 10.5 s | 5, and 5 more under its planted fault |
+| offset | readout | 8.8 s | 120 |
+| logic | readout | 5.2 s | 1, and six more under the planted sequencer slips |
+| settle | readout | 4.1 s | 5 |
+| driver_loop | readout | 2.5 s | 5 |
 
 ## Layout of the project
 
-cells/ holds one block a file (leaves bias, ctia_ota, int_bank, gain_ota, gain_net, drv_ota and drv_net, which signoff lists as cells, and the parents ctia, gain_stage, driver and channel), layout/ the Magic scripts of the drawn blocks and the extraction, benches/ the ngspice decks with their Tcl post-processing and benches/lib/measure.tcl, rtl/ the sequencer, model/ the real-number model, its nominal parameters, the model bench and the sweep's report writer, flow/ the OpenROAD flow's configuration, constraints and script, tests/ the unit tests, the logic testbenches and the planted faults, signoff/ the two configurations (readout.toml of kind models, core.toml of kind analog), the locked limits and the pending list, crossings/ the configuration and script of the crossings, and doc/ the datasheet (doc/datasheet.rst) with its plots and their generators, the sequencer reference (doc/sequencer.rst), the sweep record (doc/sweep.rst), the review table (doc/design_review.rst), the crossings record and one note for each design failure met (doc/failures/, indexed in doc/failures.rst).
+cells/ holds one block a file (leaves bias, ctia_ota, int_bank, gain_ota, gain_net, drv_ota and drv_net, which signoff lists as cells, and the parents ctia, gain_stage, driver and channel), layout/ the Magic scripts of the drawn blocks and the extraction, benches/ the ngspice decks with their Tcl post-processing and benches/lib/measure.tcl, rtl/ the sequencer, model/ the real-number model, its nominal parameters, the model bench and the sweep's report writer, flow/ the OpenROAD flow's configuration, constraints and script, tests/ the unit tests, the logic testbenches and the planted faults, signoff/ the two configurations (readout.toml of kind models, core.toml of kind analog), the locked limits (column.limits.toml among them, for the column of sixteen channels that is not built yet) and the pending list, crossings/ the configuration and script of the crossings, and doc/ the datasheet (doc/datasheet.rst) with its plots and their generators, the sequencer reference (doc/sequencer.rst), the sweep record (doc/sweep.rst), the review table (doc/design_review.rst), the crossings record and one note for each design failure met (doc/failures/, indexed in doc/failures.rst).
 
 ## Commands
 
@@ -150,13 +150,13 @@ cells/ holds one block a file (leaves bias, ctia_ota, int_bank, gain_ota, gain_n
 | `make sweep` | the model bench at every corner, one after another, and every gain setting's slope error and INL written to doc/sweep.rst (outside CI) |
 | `make flow` | readout_ctrl through the stock OpenROAD flow into build/flow, printing its slack and violations |
 | `tclsh doc/plot_frame.tcl build/signoff/readout.sim.frame/spec/frame/tt/frame_wave.dat` | redraws doc/frame.png from the last frame run |
-| `tclsh doc/plot_noise.tcl RUN/noise/ff_hot_low/post.log ff_hot_low` | redraws doc/noise.png from a noise run |
+| `tclsh doc/plot_noise.tcl RUN/noise/ff_hot/post.log ff_hot` | redraws doc/noise.png from a noise run |
 | `tclsh doc/plot_transfer.tcl RUN/inl/tt tt` | redraws doc/transfer.png from an inl run |
 | `tclsh doc/plot_settle.tcl RUN/settle/tt tt` | redraws doc/settle.png from a settle run |
 | `tclsh doc/plot_sweep.tcl build/sweep` | redraws doc/sweep.png after `make sweep` |
 | `$PYTHON_EXE doc/plot_layout.py build/layout/CELL.gds doc/CELL.png` | redraws a layout picture |
 
-RUN stands for a run's spec folder, such as build/signoff/readout/spec after `make test`. The plots in doc/ were drawn from the run of the results table, except doc/sweep.png (the `make sweep` run of commit df0d341) and the layout pictures (the GDS of `make layout`).
+RUN stands for a run's spec folder, such as build/signoff/readout/spec after `make test`. The plots in doc/ were drawn from the run of the results table, except doc/sweep.png (the `make sweep` run of commit 4c81f1d) and the layout pictures (the GDS of `make layout`).
 
 `make test` is what CI runs (`.ci/run`), and it prints signoff/pending at the end.
 
