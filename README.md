@@ -50,7 +50,7 @@ doc/datasheet.rst is the integrator's reference manual, with the pins, timing, o
 
 Every row is met at every corner it is held at. signoff/core.toml stays open on the items of signoff/pending: the five rows of the blocks not yet drawn (gain_ota_stable, gain_net_match, drv_ota_stable, drv_net_settle, bias_power) and the planted fault bank_units_exchanged, which no check can catch because an exchange of two identical units between groups leaves the extracted netlist unchanged. The planted faults were not rerun for this table; every planted fault of signoff/readout.toml was caught in the `.ci/run` of commit 8c878a1.
 
-The CTIA carries no fixed load. Its redesign aimed at 360 e- of read noise and 63 deg of CTIA phase margin at every corner. The read noise reaches 347.4 e- at worst. The phase margin missed its aim: 62.14 deg at ff_hot, worst at the 4 pF code integrating at 4x, after the attempts that doc/failures/ records (ctia_cascode_length: 60.5 deg, ctia_regular_pair: 62.4 deg, ctia_open_loop_gain: 62.8 deg, ctia_output_headroom: 58.7 deg with the wider pcas diode). The design kept is the best of them that meets 400 e-, and it meets the 60 deg row at every corner and crossing.
+The CTIA carries no fixed load. Its redesign aimed at 360 e- of read noise and 63 deg of CTIA phase margin at every corner. The read noise reaches 347.4 e- at worst. The phase margin missed its aim: 62.14 deg at ff_hot, worst at the 4 pF code integrating at 4x, after the attempts that doc/failures/ records. Longer NMOS cascodes gave 60.5 deg (ctia_cascode_length) and a pair of standard threshold 62.4 deg with its tail out of saturation at ss_cold (ctia_regular_pair). Cascodes of 0.75 um brought 64.2 deg (ctia_open_loop_gain), and the wider pcas diode that brought inl back under 0.2 %FS at 1.71 V and 85 C then took it to 62.1 deg, where a diode wider still gave 58.7 deg (ctia_output_headroom). The design kept meets 400 e- and every other row, the 60 deg row at every corner and crossing included.
 
 The read noise by corner, with the figure for the unused units disconnected, the reset kT/C reported beside it and the breakdown by block, is in the datasheet. At ff_hot, the worst corner, the CTIA sinks make 232.4 e-, the CTIA input pair 175.4 e-, the gain stage 111.0 e-, the rest of the CTIA 93.5 e-, the pad 85.3 e-, the driver 62.4 e- and the bank's open select switches 54.2 e-.
 
@@ -62,7 +62,7 @@ The frame bench runs the whole channel under readout_ctrl in d_cosim: supply and
 
 model/channel_model.sv is a real-number SystemVerilog model of the channel that runs in Icarus: the CTIA integrating on the fitted capacitance of each code with its level-dependent open-loop gain, lag, leakage, release step and swing limits, the clamp, the gain stage's held gain, lag and pedestals at 1x, 2x and 4x, and the driver. It reads its parameters from a text file of `name value` lines (`+params=FILE`, model/nominal.params by default), and a missing, unknown or garbled entry stops it. The model bench (model/fit.tcl, a command bench of signoff/readout.toml) simulates the channel's blocks at each corner through signoff's netlist, fits the parameters, runs the model and the transistor channel at 2.5, 5 and 10 nA at N = 1 and 1x and prints err_pct, then sweeps the fitted model over all 48 gain settings and prints the worst slope error and INL, which two project rows hold to the specification's 1 % and 0.2 %FS. `make sweep` runs it at every corner and writes every setting's figures to doc/sweep.rst (last run at commit 4c81f1d, worst slope error -0.779 % at ff_hot, code 0 at 4x), and doc/sweep.png plots them.
 
-The sweep first read -1.40 % at code 0 and 4x at ff_hot_low. The CTIA's lag at code 0 had not built up when the clamp came 0.5 us after its release, and the 4x loop's held lag and finite gain added to it. RST_I is now released at cycle 18, 0.7 us before the clamp, and the 2x and 4x Cs groups carry trims of +0.2 % and +0.45 % (doc/failures/model_sweep_slope.rst, doc/failures/ctia_release_carry.rst, review finding M1). That lag of 331 ns came from the CTIA's former fixed load. Without it the model bench fits 84 to 113 ns at code 0, so the release at cycle 18 leaves less than 0.3 % of the lag's build-up inside the window. The trims stay, because they answer the 2x and 4x loops' own held lag (51 to 90 ns at 4x) and finite gain, not the CTIA's lag.
+The sweep first read -1.40 % at code 0 and 4x at ff_hot_low. The CTIA's lag at code 0 had not built up when the clamp came 0.5 us after its release, and the 4x loop's held lag and finite gain added to it. RST_I is now released at cycle 18, 0.7 us before the clamp, and the 2x and 4x Cs groups carry trims of +0.2 % and +0.45 % (doc/failures/model_sweep_slope.rst, doc/failures/ctia_release_carry.rst, review finding M1). That lag of 331 ns came from the CTIA's former fixed load. Without it the model bench fits 84 to 113 ns at code 0, so the release at cycle 18 leaves about 0.2 % of it unbuilt at the clamp. The trims stay, because they answer the 2x and 4x loops' own held lag (51 to 90 ns at 4x) and finite gain, not the CTIA's lag.
 
 ## Sequencer and flow
 
