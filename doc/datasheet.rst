@@ -166,7 +166,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below are from ``signoff run`` of commit 4c81f1d at the five locked corners, on a clean clone after ``make rtl layout`` (2026-12-24), with ctia_ota and int_bank simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads. The circuits, benches and sequencer of that commit are those of commit 8c878a1, whose clean-clone ``.ci/run`` ended SIGNOFF PASS for readout. Typical is tt. Worst is the worst corner and, for the rows with mismatch samples, the worst sample, whose typical figure is the worst of the samples at tt. The source column says whether a figure comes from the transistors (extracted core), the fitted model or the logic flow.
+The figures below are from ``signoff run --only spec`` of commit 4c81f1d at the five locked corners, on a clean clone after ``make rtl layout`` (2026-12-24), with ctia_ota and int_bank simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads. The circuits, benches and sequencer of that commit are those of commit 8c878a1. The clean-clone ``.ci/run`` of commit b8fb481, which changed only documents and records, gave the same figures and ended SIGNOFF PASS for readout. Typical is tt. Worst is the worst corner and, for the rows with mismatch samples, the worst sample, whose typical figure is the worst of the samples at tt. The source column says whether a figure comes from the transistors (extracted core), the fitted model or the logic flow.
 
 .. list-table::
    :header-rows: 1
@@ -495,7 +495,7 @@ ctia_ota and int_bank are drawn by Magic scripts (layout/ctia_ota.tcl, layout/in
      - 29,613 um^2
      - input pair, sinks and sources interdigitated with dummies, guard rings, no capacitor at the output
 
-Areas are the bounding boxes of the GDS that ``make layout`` wrote for the same run. In the same run signoff/core.toml read ctia_ota_stable 62.14 deg at worst (ff_hot) and int_bank_match 0.528 % (tt, sample 1) against 1 %. DRC and LVS of both blocks were not part of that run. They pass in the clean-clone ``.ci/run`` of commit 8c878a1. Both blocks are signed off on the project's own extraction, which removes the plate coupling that Magic counts twice for a lone kit MIM unit (README, Layout).
+Areas are the bounding boxes of the GDS that ``make layout`` wrote for the same run. In the same run signoff/core.toml read ctia_ota_stable 62.14 deg at worst (ff_hot) and int_bank_match 0.528 % (tt, sample 1) against 1 %. DRC and LVS of both blocks were not part of that run. They pass in the clean-clone ``.ci/run`` of commit b8fb481. Both blocks are signed off on the project's own extraction, which removes the plate coupling that Magic counts twice for a lone kit MIM unit (README, Layout).
 
 .. image:: int_bank.png
 

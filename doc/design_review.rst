@@ -130,18 +130,18 @@ The plan was reviewed before design work by reading and hand calculation, agains
    * - M4
      - The clamp removes the CTIA reset kT/C only as far as the CTIA has settled from its release, so about exp(-0.7 us / tau) of it stays in the window, 72 e- at ff_hot_low by the plan's 600 e-. No .noise state sees it.
      - minor
-     - The datasheet reports the part left in the window beside the reset kT/C at each corner, with tau the CTIA's lag at code 0 fitted by the model bench. It was 32 to 91 e- while the CTIA carried its fixed load. Without it (R10) tau is 84 to 113 ns and the part left is 0.2 to 1.8 e- (``signoff run`` of commit 4c81f1d). The specification excludes the reset kT/C from the row.
+     - The datasheet reports the part left in the window beside the reset kT/C at each corner, with tau the CTIA's lag at code 0 fitted by the model bench. It was 32 to 91 e- while the CTIA carried its fixed load. Without it (R10) tau is 84 to 113 ns and the part left is 0.2 to 1.8 e- (``signoff run --only spec`` of commit 4c81f1d). The specification excludes the reset kT/C from the row.
      - doc/datasheet.rst, Noise, from reset_noise_e of the noise bench and ctia_lag_0 of the model bench in the same run.
    * - R10
      - The read-noise row was met by a fixed 12 pF of MIM on the CTIA output, not by the switched units. With the load removed in a scratch copy the read noise was 424.2 e- at ff_hot_low and 411.0 e- at ss_hot, and ctia_loop read 54.1 deg at tt. With the load, switching the unused units onto the output lowered the read noise by only 3.8 %. The load also set the CTIA's 331 ns lag at code 0 and limited its upward slew.
      - serious
      - ctia_ota carries no fixed load, and the 4 pF code keeps its margin without one. The output mirror is the PMOS pair on top, the sinks are 182/4 um over 600 ohm of kit poly, the pair is 200/0.6 um lvt and the NMOS cascodes 16/0.75 um. The gain stage got a 9 pF Miller capacitor and a 90 uA pair, and the driver a degenerated lvt mirror and an 80 uA tail. RST_I is still released at cycle 18. The CTIA's lag at code 0 is now 84 to 113 ns, so the release leaves about 0.2 % of it unbuilt at the clamp. The Cs trims stay, because they correct the 4x and 2x loops' own held lag (51 to 90 ns at 4x) and finite gain, not the CTIA's lag. ctia_ota was redrawn (29,613 um^2, was 72,586). The redesign aimed at 63 deg of CTIA phase margin and reached 62.14 deg at ff_hot after the attempts recorded in doc/failures/ (ctia_cascode_length, ctia_regular_pair, ctia_open_loop_gain, ctia_output_headroom). The 60 deg row is met.
-     - read_noise (at most 347.4 e-, ff_hot) and ctia_stable (at least 62.14 deg, ff_hot) at every corner in the ``signoff run`` of commit 4c81f1d; switched_units_share, a project row of at least 12 %, which reads 15.9 to 18.0 %; ``make crossings`` (doc/crossings.rst); the datasheet's table of read noise with the units disconnected.
+     - read_noise (at most 347.4 e-, ff_hot) and ctia_stable (at least 62.14 deg, ff_hot) at every corner in the ``signoff run --only spec`` of commit 4c81f1d; switched_units_share, a project row of at least 12 %, which reads 15.9 to 18.0 %; ``make crossings`` (doc/crossings.rst); the datasheet's table of read noise with the units disconnected.
    * - R11
      - A window at ten times the highest gain's full scale (25 nA at N = 1, 4x) moved the next dark frame by +3.75 mV at tt (0.47 % of full scale). The gain OTA's output sat at its rail through the window, and the gate charge of its output sink kicked the filtered bias node that its tail shared. 100 nA at 4x stopped ngspice.
      - serious
      - The gain OTA's tail takes the bias diode itself, its sink filter is 8 pF with a shorter resistor, and gain_net keeps the sampling capacitors on VREFS for about 0.5 us after RST_S rises, so the stage recovers before the CTIA sees it. The driver's tail takes its pmos diode. doc/failures/gain_overload_ghost.rst and doc/failures/overload_bias_kick.rst record the steps. The 100 nA window still stops ngspice, at the bench pad's ESD diode, and is listed in signoff/pending as overload_100na.
-     - overload_carry, a project row of at most 0.1 % at every corner (0.0765 % at worst, ff_hot_low, in the ``signoff run`` of commit 4c81f1d).
+     - overload_carry, a project row of at most 0.1 % at every corner (0.0765 % at worst, ff_hot_low, in the ``signoff run --only spec`` of commit 4c81f1d).
    * - R12
      - The Cs trims raise the held 2x and 4x gains against the tracking loop's lag frozen at SMP, which is there only for a steady current. A light pulse that ends before SMP leaves no lag and reads up to 0.45 % high at 4x.
      - minor

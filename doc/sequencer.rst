@@ -58,7 +58,7 @@ readout_ctrl (rtl/readout_ctrl.sv) runs the channel's frame from the 10 MHz cloc
    * - 25
      - RST_S released, the window starts
 
-RST_I is released 0.7 us before RST_S, so that the CTIA's lag behind the ramp has mostly built up when the clamp is taken. The lag is longest at code 0, where the loop has its least feedback factor. While the CTIA carried a fixed output load it was 331 ns at ff_hot_low, and a release only 0.5 us ahead left about a fifth of it inside the window, -0.37 % of the code 0 slope. Without that load the model bench fits 84 to 113 ns over the corners (``signoff run`` of commit 4c81f1d), so the release at cycle 18 leaves about 0.2 % of it. RST_I must not be released before cycle 18, because RST_S at cycle 15 kicks the CTIA in reset through the sampling capacitors by up to 20 mV after a full-scale frame, and the kick takes 0.3 us to settle. A release at cycle 16 carried 0.09 to 0.62 % of full scale into the next frame (frame bench, carry_pct).
+RST_I is released 0.7 us before RST_S, so that the CTIA's lag behind the ramp has mostly built up when the clamp is taken. The lag is longest at code 0, where the loop has its least feedback factor. While the CTIA carried a fixed output load it was 331 ns at ff_hot_low, and a release only 0.5 us ahead left about a fifth of it inside the window, -0.37 % of the code 0 slope. Without that load the model bench fits 84 to 113 ns over the corners (``signoff run --only spec`` of commit 4c81f1d), so the release at cycle 18 leaves about 0.2 % of it. RST_I must not be released before cycle 18, because RST_S at cycle 15 kicks the CTIA in reset through the sampling capacitors by up to 20 mV after a full-scale frame, and the kick takes 0.3 us to settle. A release at cycle 16 carried 0.09 to 0.62 % of full scale into the next frame (frame bench, carry_pct).
 
 CSEL and GSEL pass through a two-flop synchroniser. At cycle 1 the shadow register loads the word taken at the edges that start cycles 223 and 224, and only if the two samples are equal. Otherwise it keeps its word, so a frame always runs one whole requested word. CS follows the shadow at cycle 1 and GB and GC at cycle 15, while each stage is in reset.
 

@@ -18,7 +18,7 @@ The CTIA integrates on 1 to 16 units of 0.25 pF. The units that a gain code leav
 
 ## Results
 
-doc/datasheet.rst is the integrator's reference manual, with the pins, timing, operating conditions, electrical characteristics at every corner and the main curves. The table below gives the worst figure over the corners tt, ss_cold, ss_hot, ff_hot and ff_hot_low, and over the mismatch samples where a row has them, from spec/values.csv of `signoff run --only spec` on both configurations, on a clean clone of commit 4c81f1d after `make rtl layout` (2026-12-24). Its circuits, benches and sequencer are those of commit 8c878a1, whose clean-clone `.ci/run` ended `SIGNOFF OPEN core` (only the items of signoff/pending) and `SIGNOFF PASS readout` in 29 min 2 s. ctia_ota and int_bank are drawn and every bench simulates their extracted netlists; bias, gain_ota, gain_net, drv_ota and drv_net are schematics with estimated wire loads (signoff words every such verdict "on the schematic"). Read noise is an estimate from .noise in the two sampling states, since ngspice has no periodic noise analysis.
+doc/datasheet.rst is the integrator's reference manual, with the pins, timing, operating conditions, electrical characteristics at every corner and the main curves. The table below gives the worst figure over the corners tt, ss_cold, ss_hot, ff_hot and ff_hot_low, and over the mismatch samples where a row has them, from spec/values.csv of `signoff run --only spec` on both configurations, on a clean clone of commit 4c81f1d after `make rtl layout` (2026-12-24). Its circuits, benches and sequencer are those of commit 8c878a1. The clean-clone `.ci/run` of commit b8fb481, which differs from 4c81f1d only in documents, the crossings script and the copied column limits, gave the same values.csv on both configurations and ended `SIGNOFF OPEN core` (only the items of signoff/pending) and `SIGNOFF PASS readout`. ctia_ota and int_bank are drawn and every bench simulates their extracted netlists; bias, gain_ota, gain_net, drv_ota and drv_net are schematics with estimated wire loads (signoff words every such verdict "on the schematic"). Read noise is an estimate from .noise in the two sampling states, since ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -48,7 +48,7 @@ doc/datasheet.rst is the integrator's reference manual, with the pins, timing, o
 | ctia_ota_stable (signoff/core.toml) | at least 60 deg | 62.1 deg | ff_hot |
 | int_bank_match (signoff/core.toml), 10 samples | at most 1 % | 0.528 % | tt, sample 1 |
 
-Every row is met at every corner it is held at. signoff/core.toml stays open on the items of signoff/pending: the five rows of the blocks not yet drawn (gain_ota_stable, gain_net_match, drv_ota_stable, drv_net_settle, bias_power) and the planted fault bank_units_exchanged, which no check can catch because an exchange of two identical units between groups leaves the extracted netlist unchanged. The planted faults were not rerun for this table; every planted fault of signoff/readout.toml was caught in the `.ci/run` of commit 8c878a1.
+Every row is met at every corner it is held at. signoff/core.toml stays open on the items of signoff/pending: the five rows of the blocks not yet drawn (gain_ota_stable, gain_net_match, drv_ota_stable, drv_net_settle, bias_power) and the planted fault bank_units_exchanged, which no check can catch because an exchange of two identical units between groups leaves the extracted netlist unchanged. Every planted fault of signoff/readout.toml was caught in that `.ci/run` of commit b8fb481.
 
 The CTIA carries no fixed load. Its redesign aimed at 360 e- of read noise and 63 deg of CTIA phase margin at every corner. The read noise reaches 347.4 e- at worst. The phase margin missed its aim: 62.14 deg at ff_hot, worst at the 4 pF code integrating at 4x, after the attempts that doc/failures/ records. Longer NMOS cascodes gave 60.5 deg (ctia_cascode_length) and a pair of standard threshold 62.4 deg with its tail out of saturation at ss_cold (ctia_regular_pair). Cascodes of 0.75 um brought 64.2 deg (ctia_open_loop_gain), and the wider pcas diode that brought inl back under 0.2 %FS at 1.71 V and 85 C then took it to 62.1 deg, where a diode wider still gave 58.7 deg (ctia_output_headroom). The design kept meets 400 e- and every other row, the 60 deg row at every corner and crossing included.
 
@@ -116,7 +116,7 @@ readout_ctrl takes clk (10 MHz), rst_n (asserted asynchronously, released on the
 
 ## Bench CPU time
 
-CPU seconds (user and system) of one run at tt, from `/usr/bin/time signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` on a clean clone of commit 4c81f1d with the layouts built, four benches at a time on 8 cores, each including about 1 s of signoff's own start-up. The flow bench was timed with `/usr/bin/time signoff sim signoff/readout.toml flow` in the same batch (87 s of wall time). The frame bench has grown from 185 s since it gained the overload window and its two dark frames. `signoff run --only spec` of the same clone took 154 s on signoff/core.toml and 1,124 s on signoff/readout.toml on 8 cores. The whole `.ci/run` of commit 8c878a1 took 29 min 2 s, within the 30 minutes that CI aims at.
+CPU seconds (user and system) of one run at tt, from `/usr/bin/time signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` on a clean clone of commit 4c81f1d with the layouts built, four benches at a time on 8 cores, each including about 1 s of signoff's own start-up. The flow bench was timed with `/usr/bin/time signoff sim signoff/readout.toml flow` in the same batch (87 s of wall time). The frame bench has grown from 185 s since it gained the overload window and its two dark frames. `signoff run --only spec` of the same clone took 154 s on signoff/core.toml and 1,124 s on signoff/readout.toml on 8 cores. The whole `.ci/run` of commit b8fb481 took 33 min 11 s on 8 cores, over the 30 minutes that CI aims at (29 min 2 s at commit 8c878a1). Most of the rise is the frame bench, whose overload frames raised it from 185 to 282 s of CPU at tt, and which runs at five corners.
 
 | Bench | Configuration | CPU at tt | Runs in CI |
 |---|---|---|---|
