@@ -15,7 +15,4 @@ xcf4 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ unit, cf equal to cin
 * reset switch
 xmr OUT RST SUM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, nmos conducts at 0.45 V
 
-* wire
-cw_sum SUM VSS 3f
-cw_out OUT VSS 5f
 .ends
