@@ -40,25 +40,28 @@ sweep: rtl layout
 	done
 	tclsh model/sweep.tcl build/sweep doc/sweep.rst
 
-# drawn core: magic draws into build/layout, then the flat extraction less the
-# MIM contact coupling that Magic counts twice
+# drawn leaves: magic draws each into build/layout, then its flat extraction less
+# the MIM contact coupling that Magic counts twice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS := int_bank ctia_ota
 
 layout: $(CELLS:%=build/layout/%.pex.spice)
 
+.SECONDARY:
+
 build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1
 	@grep -q '^drc errors: 0$$' build/layout/$*.log || { grep -A20 '^drc errors' build/layout/$*.log; exit 1; }
 
-build/layout/flat.stamp: $(CELLS:%=build/layout/%.mag) layout/pex.tcl
-	cd build/layout && $(MAGIC) ../../layout/pex.tcl > pex.log 2>&1
-	touch $@
+build/layout/%_flat.spice: build/layout/%.mag layout/pex.tcl
+	rm -f build/layout/$*_unit_*.spice
+	cd build/layout && CELL=$* $(MAGIC) ../../layout/pex.tcl > $*_pex.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*_pex.log; exit 1; }
 
-build/layout/%.pex.spice: build/layout/flat.stamp layout/pex_netlist.tcl cells/%.spice
-	tclsh layout/pex_netlist.tcl build/layout/$*_flat.spice build/layout/$*_unit.spice cells/$*.spice $* $@
+build/layout/%.pex.spice: build/layout/%_flat.spice layout/pex_netlist.tcl cells/%.spice
+	tclsh layout/pex_netlist.tcl $< cells/$*.spice $* $@ $(sort $(wildcard build/layout/$*_unit_*.spice))
 
 unit:
 	tclsh tests/measure.test

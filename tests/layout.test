@@ -8,9 +8,9 @@ set cases [file join $root tests cases pex]
 set scratch [makeDirectory layout_scratch]
 source [file join $root layout pex_netlist.tcl]
 
-proc corrected {{flat flat.spice} {unit unit.spice}} {
+proc corrected {{flat flat.spice} {units unit.spice}} {
     set output [file join $::scratch out.spice]
-    correct [file join $::cases $flat] [file join $::cases $unit] [file join $::cases bank.spice] bank $output
+    correct [file join $::cases $flat] [lmap unit $units {file join $::cases $unit}] [file join $::cases bank.spice] bank $output
     set handle [open $output r]
     set text [read $handle]
     close $handle
@@ -66,15 +66,34 @@ test pex-7 {a port on nothing fails} -body {
     corrected [file join $::scratch flat.spice]
 } -returnCodes error -match glob -result {port SEL*}
 
-test pex-8 {a MIM of another size than the unit fails} -body {
+test pex-8 {a MIM of a size with no lone unit fails} -body {
     variant flat.spice {^X2 top1 OUT (\S+) l=11.03 w=11.03$} {X2 top1 OUT \1 l=22.1 w=22.1}
     corrected [file join $::scratch flat.spice]
-} -returnCodes error -match glob -result {MIM of another size*}
+} -returnCodes error -match glob -result {MIM of a size with no lone unit*}
+
+test pex-8a {each size loses its own lone unit's coupling, in either order of the units} {
+    variant flat.spice {^X2 top1 OUT (\S+) l=11.03 w=11.03$} {X2 top1 OUT \1 l=22.1 w=22.1}
+    lmap units {{unit.spice unit_22.spice} {unit_22.spice unit.spice}} {
+        lindex [regexp -inline -line {^C0 .*$} [corrected [file join $::scratch flat.spice] $units]] 0
+    }
+} {{C0 OUT top1 8.5f} {C0 OUT top1 8.5f}}
+
+test pex-8b {a cell with no MIM needs no unit} {
+    set handle [open [file join $::cases flat.spice] r]
+    set text [read $handle]
+    close $handle
+    regsub -all -line {^X[0-3] .*\n} $text {} text
+    set path [file join $::scratch flat.spice]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    regexp -all -line {^[Xx]} [corrected $path {}]
+} 1
 
 test pex-9 {devices take the schematic's names, extra fingers counted} {
     variant bank.spice {^\.ends$} "xsel IN SEL top1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5\n.ends"
     set output [file join $::scratch out.spice]
-    correct [file join $::cases flat.spice] [file join $::cases unit.spice] [file join $::scratch bank.spice] bank $output
+    correct [file join $::cases flat.spice] [list [file join $::cases unit.spice]] [file join $::scratch bank.spice] bank $output
     set handle [open $output r]
     set text [read $handle]
     close $handle
