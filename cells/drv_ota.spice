@@ -45,10 +45,4 @@ xm6 OUT d2 VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1.5 nf=15 ad=26.1 as=26.1 pd=1
 xrz d2 z VSS sky130_fd_pr__res_high_po_1p41 l=6 $ about 1.7 kohm, zero above the crossing
 xcc1 z OUT sky130_fd_pr__cap_mim_m3_1 w=30.8 l=30.8 $ 1.9 pF
 xcc2 z OUT sky130_fd_pr__cap_mim_m3_1 w=30.8 l=30.8 $ 1.9 pF
-
-* wire
-cw_tail tail VSS 3f
-cw_d1 d1 VSS 3f
-cw_d2 d2 VSS 3f
-cw_out OUT VSS 5f
 .ends
