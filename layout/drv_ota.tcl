@@ -91,9 +91,22 @@ box values 0 0 0 0
 
 source [file join [file dirname [info script]] draw.tcl]
 
+# each line ends at the last drop onto it
+set reach [dict create]
 proc drop {x y_from y_to} {
+    global reach
     rect metal2 [expr {$x - 0.1}] $y_from [expr {$x + 0.1}] $y_to
     via via2 $x $y_to 0.15 0.2
+    if {![dict exists $reach $y_to] || $x > [dict get $reach $y_to]} {
+        dict set reach $y_to $x
+    }
+}
+
+# lines and trunks in this order from the devices outward, so that d1 and d2
+# never lie side by side
+set order {d2 VSS d1 tail INN INP z OUT VDD pb bias IB s3 s4}
+proc arrange {nets} {
+    lsort -command {apply {{a b} {expr {[lsearch $::order $a] - [lsearch $::order $b]}}}} [lsort -unique $nets]
 }
 
 # nets run on metal3 lines beside each row and meet on metal4 trunks at the
@@ -152,7 +165,7 @@ proc row_lines {row y} {
     set lines [dict create]
     foreach side {1 -1} key {up down} nets [list $above $below] {
         set edge [expr {$y + $side * ($half + 0.65)}]
-        foreach net [lsort -unique $nets] {
+        foreach net [arrange $nets] {
             set hw [half_width $net]
             dict set lines $key:$net [expr {$edge + $side * $hw}]
             set edge [expr {$edge + $side * (2 * $hw + 0.5)}]
@@ -310,7 +323,7 @@ foreach row $rows {
         set x [expr {$x + [dict get $device ring_x] + 3.0}]
     }
     dict for {key ly} $lines {
-        lappend all_lines [list [lindex [split $key :] 1] $ly [expr {$x - 2.0}]]
+        lappend all_lines [list [lindex [split $key :] 1] $ly [expr {[dict get $reach $ly] + 0.5}]]
     }
     set low [expr {$y - $half}]
     if {[dict size $lines]} {
@@ -320,7 +333,7 @@ foreach row $rows {
 }
 
 # trunks, one per net, left of the rows
-set nets [lsort -unique [lmap line $all_lines {lindex $line 0}]]
+set nets [arrange [lmap line $all_lines {lindex $line 0}]]
 set trunk_x [dict create]
 set edge [expr {$left_edge - 2.4}]
 foreach net $nets {
