@@ -21,6 +21,7 @@ proc resistor_cell {type l {segments 1}} {
     dict create cell $name type res l $l segments $segments tip [expr {$l / 2.0 + 1.0}] {*}[cell_box $name]
 }
 
+# a pair of units: ring_x and ring_y are half its extent with the exits on its left
 proc mim_cell {size} {
     set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $size l $size]
     dict create cell $name type mim size $size ring_x [expr {$size + 5.16}] ring_y [expr {$size / 2.0 + 1.5}]
@@ -65,6 +66,9 @@ lassign [paired [lrepeat 4 A B B A] INN INP d1 d2 tail] pair_gates pair_strips
 # the same edges
 set mirror [mos nfet_01v8_lvt 8 1 1]
 set degeneration [resistor_cell res_high_po_0p69 4.5]
+# the 100 um filter resistor as four straight 25 um segments in series, which
+# lvs merges back; their extra contacts add 1.6 % to it
+set filter [resistor_cell res_high_po_0p35 25 4]
 set rows [list \
     [list [list tail [mos pfet_01v8 4 1 18] {*}[plain 16 pb VDD tail] VDD] \
           [list pmos_diode [mos pfet_01v8 4 1 3] {*}[plain 1 pb VDD pb] VDD] \
@@ -81,7 +85,7 @@ set rows [list \
           [list second [mos nfet_01v8 6 1.5 17] {*}[plain 15 d2 VSS OUT] VSS]] \
     [list [list filter_c [mim_cell 22.1] VDD bias VSS] \
           [list zero [resistor_cell res_high_po_1p41 6] d2 z VSS] \
-          [list filter_r [resistor_cell res_high_po_0p35 25 4] pb bias VSS]] \
+          [list filter_r $filter pb bias VSS]] \
     [list [list miller [mim_cell 30.8] z OUT VSS]] \
 ]
 
@@ -261,9 +265,9 @@ proc resistor {device x y first last ring lines} {
 }
 
 # a pair of capacitors: bottom plates joined across their gap, top plates by
-# metal4 over them. Each leaves on the left of the first unit, the top plate
-# through a via beside it, since a via4 or via3 on the plate is refused across
-# the subcell boundary
+# metal4 above them. The pair leaves on the left of its first unit, the bottom
+# plate in metal3 and the top plate by a metal4 stub to a via3 beside the unit,
+# 1.34 um clear of the mimcap
 proc capacitors {device left y top bottom} {
     set size [dict get $device size]
     set plate [expr {$size / 2.0 + 0.93}]
