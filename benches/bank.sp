@@ -1,10 +1,5 @@
 bank: feedback capacitance of every code against a kit unit
 .include benches/fixture.spice
-.include cells/bias.spice
-.include cells/gain_ota.spice
-.include cells/gain_net.spice
-.include cells/drv_ota.spice
-.include cells/drv_net.spice
 
 vdd VDD 0 {vdd}
 xvref VREF 0 reference level=0.45

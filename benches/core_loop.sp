@@ -1,10 +1,5 @@
 core loop: ctia loop gain with the drawn ota and bank, every code, integrating and in reset
 .include benches/fixture.spice
-.include cells/bias.spice
-.include cells/gain_ota.spice
-.include cells/gain_net.spice
-.include cells/drv_ota.spice
-.include cells/drv_net.spice
 .csparam vdd={vdd}
 
 * supplies and references

@@ -1,5 +1,5 @@
 namespace eval measure {
-    namespace export read_table phase_margin window_noise settle_time inl_pct check_levels least largest worst_abs in_band echoed number
+    namespace export read_table phase_margin window_noise settle_time inl_pct check_levels least largest worst_abs in_band echoed number stage_errors stage_line
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -583,4 +583,54 @@ proc measure::excess_pct {figure reference} {
         error "figure $figure and reference $reference must be positive"
     }
     return [expr {100.0 * (double($figure) / $reference - 1.0)}]
+}
+
+# held stage gain errors from a dark and a full-scale frame at each gain. The
+# frames dict maps gain,frame (0 dark, 1 lit) to {ctia change, held output}, and
+# the stage inverts, so the held output falls as the ctia rises. Returns rows
+# {gain change held measured error_pct}
+proc measure::stage_errors {frames gains} {
+    set rows {}
+    foreach gain $gains {
+        foreach frame {0 1} {
+            if {![dict exists $frames $gain,$frame]} {
+                error "no [lindex {dark lit} $frame] frame at gain $gain"
+            }
+        }
+        lassign [dict get $frames $gain,0] dark_change dark_held
+        lassign [dict get $frames $gain,1] lit_change lit_held
+        foreach value [list $gain $dark_change $dark_held $lit_change $lit_held] {
+            measure::number $value
+        }
+        set change [expr {$lit_change - $dark_change}]
+        if {$change <= 0} {
+            error "ctia change at gain $gain is not positive"
+        }
+        set held [expr {$lit_held - $dark_held}]
+        set measured [expr {-$held / $change}]
+        lappend rows [list $gain $change $held $measured [expr {100.0 * ($measured / $gain - 1.0)}]]
+    }
+    if {[dict size $frames] != 2 * [llength $gains]} {
+        error "[dict size $frames] stage frames, expected [expr {2 * [llength $gains]}]"
+    }
+    return $rows
+}
+
+# one stage line of a bench, {gain frame clamp_time sample_time clamp sample held},
+# as {gain frame change held}, after checking that it spans the window
+proc measure::stage_line {fields window} {
+    if {[llength $fields] != 7} {
+        error "a stage line has 7 values, not [llength $fields]"
+    }
+    foreach value $fields {
+        measure::number $value
+    }
+    lassign $fields gain frame clamp_time sample_time clamp sample held
+    if {$frame ni {0 1}} {
+        error "frame $frame is neither dark (0) nor lit (1)"
+    }
+    if {abs($sample_time - $clamp_time - $window) > 10e-9} {
+        error [format "window of %.4g s at gain %g is not the %g us window" [expr {$sample_time - $clamp_time}] $gain [expr {$window * 1e6}]]
+    }
+    list $gain $frame [expr {$sample - $clamp}] $held
 }

@@ -12,7 +12,7 @@ set window 20e-6
 set unit_current {}
 set code_times {}
 set slopes {}
-array set frames {}
+set frames [dict create]
 foreach line $lines {
     set fields [regexp -all -inline {\S+} $line]
     if {[llength $fields] == 0} continue
@@ -46,13 +46,8 @@ foreach line $lines {
             lappend slopes [expr {abs($error)}]
         }
         stage {
-            if {[llength $fields] != 8} { error "garbled line in $path: $line" }
-            lassign [lrange $fields 1 end] gain frame clamp_time sample_time clamp sample held
-            if {$frame ni {0 1}} { error "frame $frame in $path is neither dark (0) nor lit (1)" }
-            if {abs($sample_time - $clamp_time - $window) > 10e-9} {
-                error [format "window of %.4g s at gain %g is not the 20 us window" [expr {$sample_time - $clamp_time}] $gain]
-            }
-            set frames($gain,$frame) [list [expr {$sample - $clamp}] $held]
+            lassign [measure::stage_line [lrange $fields 1 end] $window] gain frame change held
+            dict set frames $gain,$frame [list $change $held]
         }
         default {
             error "unknown line in $path: $line"
@@ -65,25 +60,10 @@ if {[llength $slopes] != 16} {
 
 # held change against the ctia change from clamp to sample, both less the dark frame
 set stages {}
-foreach gain {1 2 4} {
-    foreach frame {0 1} {
-        if {![info exists frames($gain,$frame)]} {
-            error "$path has no [lindex {dark lit} $frame] frame at gain $gain"
-        }
-    }
-    lassign $frames($gain,0) dark_change dark_held
-    lassign $frames($gain,1) lit_change lit_held
-    set change [expr {$lit_change - $dark_change}]
-    if {$change <= 0} {
-        error "ctia change at gain $gain is not positive"
-    }
-    set measured [expr {-($lit_held - $dark_held) / $change}]
-    set error [expr {100.0 * ($measured / $gain - 1.0)}]
-    puts [format "gain %g  ctia %.4f V  held %.4f V  measured %.4f  error %+.3f %%" $gain $change [expr {$lit_held - $dark_held}] $measured $error]
+foreach row [measure::stage_errors $frames {1 2 4}] {
+    lassign $row gain change held measured error
+    puts [format "gain %g  ctia %.4f V  held %.4f V  measured %.4f  error %+.3f %%" $gain $change $held $measured $error]
     lappend stages [expr {abs($error)}]
-}
-if {[array size frames] != 6} {
-    error "$path holds [array size frames] stage frames, expected 6"
 }
 puts [format "slope_err_pct = %.4f" [measure::largest $slopes]]
 puts [format "stage_err_pct = %.4f" [measure::largest $stages]]
