@@ -80,17 +80,25 @@ for {set step 10} {$step <= 56} {incr step} {
 }
 set fit_current 7e-9
 set over_current 20e-9
-set records [file join $folder fit.txt]
-set control "set num_threads=1
+
+# the fit runs go in eight decks that ngspice runs side by side, each with its
+# own record file, joined in this order afterwards
+set parts {codes_0 codes_4 codes_8 codes_12 frames_1 frames_2 frames_4 over}
+foreach part $parts {
+    set part_records($part) [file join $folder fit_$part.txt]
+    set controls($part) "set num_threads=1
 save v(xchan.ctia_out) v(xchan.gain_out) v(OUT) v(IN) v(unit)
-echo \"start\" > $records
 "
+}
 
 # every code: a dark ramp read once the release step has settled, then
 # light at 4 us read from 6 us, once the ctia's lag behind the ramp has
 # built up; the gain stage tracks at 1x
 for {set code 0} {$code < 16} {incr code} {
     set current [expr {10e-9 * ($code + 1)}]
+    set part codes_[expr {$code / 4 * 4}]
+    set records $part_records($part)
+    upvar 0 controls($part) control
     append control "
 alterparam sel0 = [expr {$code & 1}]
 alterparam sel1 = [expr {($code >> 1) & 1}]
@@ -116,6 +124,8 @@ tran 5n 7.5u 0 10n
 
 # dark and lit frames at code 0 and each stage gain
 foreach gain {1 2 4} {
+    set records $part_records(frames_$gain)
+    upvar 0 controls(frames_$gain) control
     foreach lit {0 1} {
         set current [expr {$lit * $fit_current / $gain}]
         append control "
@@ -144,6 +154,8 @@ tran 5n 22.45u 0 20n
 
 # overdriven frames for the swing limits; the one at 1x also gives the
 # ctia's open-loop gain along its whole swing
+set records $part_records(over)
+upvar 0 controls(over) control
 foreach {name gain current} [list up1 1 $over_current up4 4 $over_current down4 4 [expr {-$over_current}]] {
     append control "
 alterparam selb = [expr {$gain >= 2}]
@@ -171,7 +183,9 @@ echo $name \$&xmax \$&xmin \$&gmax \$&gmin \$&omax \$&omin >> $records
     append control "setplot const\ndestroy all\n"
 }
 
-set deck "[channel_deck {model fit: the channel's blocks, each loaded by its next stage}]
+set runs {}
+foreach part $parts {
+    set deck "[channel_deck "model fit, $part: the channel's blocks, each loaded by its next stage"]
 .param photo0=0 photo=0 light=0.1u tsmp=21u sel0=0 sel1=0 sel2=0 sel3=0 selb=0 selc=0
 iph PHOTO 0 pwl(0 {photo0} {light} {photo0} {light+10n} {photo})
 
@@ -185,12 +199,21 @@ vrsts rsts_a 0 pwl(0 {vdd} $clamp {vdd} [expr {$clamp + 1e-9}] 0)
 vsmp smp_a 0 pwl(0 {vdd} {tsmp} {vdd} {tsmp+1n} 0)
 
 .control
-$control
+$controls($part)
 .endc
 .end
 "
-write_file [file join $folder fit.sp] $deck
-fit::ngspice [file join $folder fit.sp] [file join $folder fit.log]
+    write_file [file join $folder fit_$part.sp] $deck
+    lappend runs [file join $folder fit_$part.sp] [file join $folder fit_$part.log]
+}
+fit::ngspice_all $runs
+
+set records [file join $folder fit.txt]
+set joined "start\n"
+foreach part $parts {
+    append joined [measure::contents $part_records($part) records]
+}
+write_file $records $joined
 
 set table [fit::records $records [dict create start 0 code 12 frame [expr {3 + [llength $x_times] + [llength $g_times] + [llength $o_times]}] up1 6 up4 6 down4 6 ramp [expr {2 * [llength $ramp_times]}]]]
 foreach {key count} {code 16 frame 6 up1 1 up4 1 down4 1 ramp 1} {

@@ -5,15 +5,45 @@ namespace eval fit {}
 # ngspice in batch mode from the project's root; a non-zero exit, an error or
 # a failed measurement in the log voids the run
 proc fit::ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on $deck: $message"
+    fit::ngspice_all [list $deck $log]
+}
+
+# several decks at once, one ngspice process and one thread each, given as
+# deck log pairs; a failure of any voids them all
+proc fit::ngspice_all {runs} {
+    if {[llength $runs] == 0 || [llength $runs] % 2} {
+        error "ngspice runs come as deck and log pairs"
     }
-    set text [measure::contents $log log]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {error|failed|no such vector|out of interval} $line]} {
-            error "ngspice on $deck: $line"
+    set script "failed=\n"
+    set index 0
+    foreach {deck log} $runs {
+        append script "ngspice -b [fit::quoted $deck] > [fit::quoted $log] 2>&1 &\npid$index=\$!\n"
+        incr index
+    }
+    set index 0
+    foreach {deck log} $runs {
+        append script "wait \$pid$index || failed=\"\$failed [fit::quoted $deck]\"\n"
+        incr index
+    }
+    append script {[ -z "$failed" ] || { echo "ngspice exited non-zero on$failed"; exit 1; }}
+    if {[catch {exec sh -c $script} message]} {
+        error "ngspice failed: $message"
+    }
+    foreach {deck log} $runs {
+        set text [measure::contents $log log]
+        foreach line [split $text \n] {
+            if {[regexp -nocase {error|failed|no such vector|out of interval} $line]} {
+                error "ngspice on $deck: $line"
+            }
         }
     }
+}
+
+proc fit::quoted {path} {
+    if {[string first ' $path] >= 0} {
+        error "a quote in the path $path"
+    }
+    return '$path'
 }
 
 # lines of 'key value ...' from a deck's echo file, as a dict of key to a

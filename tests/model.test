@@ -96,6 +96,33 @@ proc records_file {name text} {
     return $path
 }
 
+# a divider whose operating point is echoed to a record file
+proc divider_deck {name top} {
+    set deck [file join $::scratch $name.sp]
+    set handle [open $deck w]
+    puts $handle "divider $name\nv1 a 0 $top\nr1 a b 1k\nr2 b 0 1k\n.control\nop\necho $name \$&v(b) > [file join $::scratch $name.txt]\n.endc\n.end"
+    close $handle
+    return [list $deck [file join $::scratch $name.log]]
+}
+
+test ngspice-1 {two decks run side by side, each to its own records} {
+    fit::ngspice_all [concat [divider_deck left 1.0] [divider_deck right 3.0]]
+    list [string trim [measure::contents [file join $scratch left.txt] records]] \
+        [string trim [measure::contents [file join $scratch right.txt] records]]
+} {{left 0.5} {right 1.5}}
+
+test ngspice-2 {an error in one deck voids the runs} -body {
+    set runs [concat [divider_deck good 1.0] [divider_deck broken 1.0]]
+    set handle [open [lindex $runs 2] w]
+    puts $handle "broken\nv1 a 0 1\nx1 a 0 nokit_cell\n.control\nop\n.endc\n.end"
+    close $handle
+    fit::ngspice_all $runs
+} -returnCodes error -match glob -result {*broken*}
+
+test ngspice-3 {a deck without its log fails} -body {
+    fit::ngspice_all [list [lindex [divider_deck lone 1.0] 0]]
+} -returnCodes error -match glob -result {*deck and log pairs*}
+
 test records-1 {records by key, in order} {
     set path [records_file good "start\ncode 0 1e-8\ncode 1 2E-08\n"]
     dict get [fit::records $path {start 0 code 2}] code
