@@ -66,14 +66,6 @@ xtie_a top_a tie_a VREFS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1
 xtie_b top_b tie_b VREFS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, carries the ctia load
 xtie_c top_c tie_c VREFS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, carries the ctia load
 
-* wire
-cw_sum SUM VSS 5f
-cw_out OUT VSS 5f
-cw_vin VIN VSS 10f
-cw_a top_a VSS 3f
-cw_b top_b VSS 3f
-cw_c top_c VSS 5f
-
 .ends gain_net
 
 * break-before-make for one group
