@@ -62,7 +62,7 @@ while code < 16
   alterparam photo = $&current
   alterparam light = 4.5e-6
   reset
-  tran 5n 8u 0 10n
+  tran 5n 8u 0 40n
   meas tran da find v(xchan.ctia_out) at=3u > /dev/null
   meas tran db find v(xchan.ctia_out) at=4.5u > /dev/null
   meas tran la find v(xchan.ctia_out) at=6.5u > /dev/null
@@ -94,7 +94,7 @@ while stage < 3
     let current = frame * 10e-9 / gain
     alterparam photo = $&current
     reset
-    tran 5n 22.5u 0 20n
+    tran 5n 22.5u 0 80n
     meas tran t_clamp when v(rst_s)=0.9 fall=1 > /dev/null
     meas tran t_sample when v(smp)=0.9 fall=1 > /dev/null
     meas tran clamp find v(xchan.ctia_out) when v(rst_s)=0.9 fall=1 > /dev/null

@@ -46,7 +46,7 @@ while stage < 3
     let swing = frame * 0.8 / gain
     alterparam swing = $&swing
     reset
-    tran 5n 22.5u 0 20n
+    tran 5n 22.5u 0 80n
     meas tran t_clamp when v(rst_s)=0.9 fall=1 > /dev/null
     meas tran t_sample when v(smp)=0.9 fall=1 > /dev/null
     meas tran clamp find v(ctia_out) when v(rst_s)=0.9 fall=1 > /dev/null
