@@ -72,8 +72,4 @@ xcc7 zero OUT sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ 1 pF of nine
 xcc8 zero OUT sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ 1 pF of nine
 xcc9 zero OUT sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ 1 pF of nine
 
-* wire
-cw_first first VSS 3f
-cw_out OUT VSS 5f
-
 .ends gain_ota
