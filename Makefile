@@ -44,7 +44,7 @@ sweep: rtl layout
 # the MIM contact coupling that Magic counts twice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-CELLS := int_bank ctia_ota gain_ota
+CELLS := int_bank ctia_ota gain_ota bias
 
 layout: $(CELLS:%=build/layout/%.pex.spice)
 

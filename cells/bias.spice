@@ -19,6 +19,4 @@ xmc2 IB_GAIN IBIAS s2 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=9.28 as=9.2
 xmt3 s3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xmt
 xmc3 IB_DRV IBIAS s3 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ copy of xmc
 
-* wire
-cw IBIAS VSS 5f
 .ends
