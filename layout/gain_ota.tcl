@@ -338,8 +338,10 @@ set filter_y [expr {$miller_y - 2 * $pitch_y - 27.0}]
 mim_array 4 2 $miller_x $filter_y bias VSS -1
 
 # trunks, one per net, left of the rows
-# the inputs lie next to the rows and OUT farthest out, so their lines cross no trunk of the other
-set order {INN INP VSS tail IB VDD mirror first zero bias OUT}
+# the inputs lie next to the rows and OUT farthest out, so their lines cross no
+# trunk of the other. VSS runs between bias and OUT, since a kick from OUT on the
+# sink's filtered gate lasts into the next frame
+set order {INN INP tail IB mirror VDD bias VSS first zero OUT}
 set nets [lsort -unique [lmap line $all_lines {lindex $line 0}]]
 if {[lsort $order] ne $nets} {
     error "trunk order [lsort $order] does not cover the nets $nets"
