@@ -117,6 +117,74 @@ proc swap_ends {fields} {
     return $swapped
 }
 
+# fingers of one transistor back into one instance, w and nf summed with their
+# junction areas and perimeters, as the schematic writes a multi-finger device;
+# only fingers of equal width, length and terminals are joined
+proc merge_fingers {devices} {
+    set order {}
+    set merged [dict create]
+    foreach line $devices {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 6 || ![regexp {fet} [lindex $fields 5]]} {
+            lappend order $line
+            continue
+        }
+        set values [dict create nf 1]
+        set others {}
+        foreach field [lrange $fields 6 end] {
+            if {[regexp {^(w|l|nf|ad|as|pd|ps)=(\S+)$} $field -> name value]} {
+                measure_number $value $line
+                dict set values $name $value
+            } else {
+                lappend others $field
+            }
+        }
+        if {![dict exists $values w] || ![dict exists $values l] || [llength $others] > 0} {
+            lappend order $line
+            continue
+        }
+        set finger [expr {double([dict get $values w]) / [dict get $values nf]}]
+        lassign $fields name drain gate source body model
+        set key [list $model $gate $body [expr {double([dict get $values l])}] $finger \
+            [lsort [list $drain $source]]]
+        if {![dict exists $merged $key]} {
+            lappend order $key
+            dict set merged $key [dict create name $name ends [list $drain $source] values $values]
+            continue
+        }
+        set total [dict get $merged $key values]
+        foreach name {w nf ad as pd ps} {
+            if {[dict exists $values $name]} {
+                set sum [expr {[dict exists $total $name] ? [dict get $total $name] : 0}]
+                dict set total $name [expr {$sum + [dict get $values $name]}]
+            }
+        }
+        dict set merged $key values $total
+    }
+    set result {}
+    foreach entry $order {
+        if {![dict exists $merged $entry]} {
+            lappend result $entry
+            continue
+        }
+        set device [dict get $merged $entry]
+        lassign [dict get $device ends] drain source
+        lassign $entry model gate body
+        set line [list [dict get $device name] $drain $gate $source $body $model]
+        dict for {name value} [dict get $device values] {
+            lappend line $name=[format %.6g $value]
+        }
+        lappend result [join $line " "]
+    }
+    return $result
+}
+
+proc measure_number {value line} {
+    if {![string is double -strict $value]} {
+        error "not a number in $line: $value"
+    }
+}
+
 proc ports {path cell} {
     foreach line [read_lines $path] {
         set fields [regexp -all -inline {\S+} $line]
@@ -207,7 +275,7 @@ proc correct {flat units schematic cell output} {
         puts $handle [format "* less %.4g fF of plate coupling for each MIM of %s" [expr {$coupling * 1e15}] [join $size]]
     }
     puts $handle ".subckt $cell [join $ports]"
-    puts $handle [join $devices \n]
+    puts $handle [join [merge_fingers $devices] \n]
     puts $handle [join $result \n]
     puts $handle ".ends"
     close $handle

@@ -100,6 +100,36 @@ test pex-9 {devices take the schematic's names, extra fingers counted} {
     lsort [lmap line [regexp -all -inline -line {^x\S+} $text] {set line}]
 } {xsel xunit0}
 
+test merge-1 {fingers of one transistor join, widths and areas summed} {
+    merge_fingers {
+        {xm1 d g s b sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.29 as=1.16 ps=8.58 w=4 l=2}
+        {xm1_2 s g d b sky130_fd_pr__nfet_01v8 as=0.58 ps=4.29 ad=0.58 pd=4.29 w=4 l=2}
+        {xm1_3 d g s b sky130_fd_pr__nfet_01v8 nf=2 ad=1.16 pd=8 as=1.16 ps=8 w=8 l=2}
+    }
+} {{xm1 d g s b sky130_fd_pr__nfet_01v8 nf=4 ad=2.32 pd=16.58 as=2.9 ps=20.87 w=16 l=2}}
+
+test merge-2 {fingers on another gate, length or width stay apart} {
+    llength [merge_fingers {
+        {xa d g s b sky130_fd_pr__nfet_01v8 w=4 l=2}
+        {xb d h s b sky130_fd_pr__nfet_01v8 w=4 l=2}
+        {xc d g s b sky130_fd_pr__nfet_01v8 w=4 l=1}
+        {xd d g s b sky130_fd_pr__nfet_01v8 w=2 l=2}
+        {xe d g s b sky130_fd_pr__pfet_01v8 w=4 l=2}
+    }]
+} 5
+
+test merge-3 {capacitors and resistors pass unchanged} {
+    merge_fingers {
+        {X0 a b sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03}
+        {X1 a b sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03}
+        {X2 a b VSS sky130_fd_pr__res_high_po_2p85 l=1.4}
+    }
+} {{X0 a b sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03} {X1 a b sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03} {X2 a b VSS sky130_fd_pr__res_high_po_2p85 l=1.4}}
+
+test merge-4 {a garbled width fails} -body {
+    merge_fingers {{xm1 d g s b sky130_fd_pr__nfet_01v8 w=4x l=2}}
+} -returnCodes error -match glob -result {not a number*}
+
 test farads-1 {suffixes} {
     lmap value {2.5f 1p 300a 0} { format %.3g [farads $value] }
 } {2.5e-15 1e-12 3e-16 0}
