@@ -71,13 +71,17 @@ unit:
 	tclsh tests/model.test
 	tclsh tests/logic.test
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
+# every configuration at once, so that the fault runs of one, which keep few
+# cores busy, overlap the benches of another; each report prints as it ends
 test: rtl lint unit layout
-	@status=0; for config in $(CONFIGS); do \
-		echo "$(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	@$(MAKE) --no-print-directory -k -O -j $(words $(CONFIGS)) $(CONFIGS:%=signoff-%)
+
+signoff-%:
+	$(SIGNOFF) run signoff/$*.toml
+
+.PHONY: $(CONFIGS:%=signoff-%)
 
 clean:
 	rm -rf build
