@@ -50,7 +50,7 @@ layout: $(CELLS:%=build/layout/%.pex.spice)
 
 .SECONDARY:
 
-build/layout/%.mag: layout/%.tcl layout/draw.tcl
+build/layout/%.mag: layout/%.tcl layout/draw.tcl layout/rows.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1
 	@grep -q '^drc errors: 0$$' build/layout/$*.log || { grep -A20 '^drc errors' build/layout/$*.log; exit 1; }

@@ -2,6 +2,8 @@ set top drv_net
 # load reads back an old top cell and paints over it
 file delete $top.mag
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # device cells, made before units change
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03]
 # the reset switch lies across the feedback, so its source and drain get short
@@ -15,50 +17,17 @@ load $top
 units microns
 box values 0 0 0 0
 
-source [file join [file dirname [info script]] draw.tcl]
-
 # capacitor array
 # 4 x 6 grid, column pitch 16 um and row pitch 15 um; the outer ring is dummies
 set pitch_x 16.0
 set pitch_y 15.0
-proc centre {i j} {
-    global pitch_x pitch_y
-    return [list [expr {$i * $pitch_x}] [expr {-$j * $pitch_y}]]
-}
-for {set i 0} {$i < 4} {incr i} {
-    for {set j 0} {$j < 6} {incr j} {
-        place $unit {*}[centre $i $j]
-    }
-}
+place_array $unit 4 6
 
 # rows of the inner units, input and feedback about one centroid
 set rows {VIN OUT OUT VIN}
 
-# dummies: top plate tied to its own bottom plate, bottom plates joined into a ring on VSS
-proc dummy {i j} {
-    expr {$i == 0 || $i == 3 || $j == 0 || $j == 5}
-}
-for {set i 0} {$i < 4} {incr i} {
-    for {set j 0} {$j < 6} {incr j} {
-        if {![dummy $i $j]} continue
-        lassign [centre $i $j] x y
-        rect metal4 [expr {$x + 4.4}] [expr {$y - 4.0}] [expr {$x + 6.2}] [expr {$y + 4.0}]
-    }
-}
-foreach j {0 5} {
-    for {set i 0} {$i < 3} {incr i} {
-        lassign [centre $i $j] x y
-        rect metal3 [expr {$x + 6.445}] [expr {$y - 2}] [expr {$x + $pitch_x - 6.445}] [expr {$y + 2}]
-    }
-}
-foreach i {0 3} {
-    for {set j 0} {$j < 5} {incr j} {
-        # the gap beside the middle rows carries OUT out of the array
-        if {$i == 0 && $j == 2} continue
-        lassign [centre $i $j] x y
-        rect metal3 [expr {$x - 2}] [expr {$y - $pitch_y + 5.715}] [expr {$x + 2}] [expr {$y - 5.715}]
-    }
-}
+# dummy ring; the gap beside the middle rows carries OUT out of the array
+dummy_ring 4 6 {down 0 2}
 
 # bottom plates: each row joined across its column gap, the two OUT rows down
 # their column centres
@@ -108,11 +77,6 @@ set rst_y -33.0
 set vss_y -34.5
 set edge_x -20.0
 place $switch $switch_x $switch_y
-
-proc drop {x y_from y_to} {
-    rect metal2 [expr {$x - 0.1}] [expr {min($y_from, $y_to)}] [expr {$x + 0.1}] [expr {max($y_from, $y_to)}]
-    via via2 $x $y_to 0.15 0.2
-}
 
 # gate pads joined on the right, past the ring
 set pad [expr {0.5 + 0.16}]

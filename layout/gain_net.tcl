@@ -2,6 +2,8 @@ set top gain_net
 # load reads back an old top cell and paints over it
 file delete $top.mag
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # device cells, made before units change
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03]
 set trim_b [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.25 l 1.25]
@@ -10,48 +12,31 @@ set hold_cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 18.5 
 
 # one finger each, in its own guard ring contacted on the left; nfet rings on
 # VSS, pfet rings (their wells) on VDD
-set made [dict create]
-proc mos {type w l {short 0}} {
-    global made
-    set key [list $type $w $l $short]
-    if {[dict exists $made $key]} {
-        return [dict get $made $key]
-    }
-    set options {}
-    if {$short} {
-        set options {diffcov 25 viasrc 0 viadrn 0}
-    }
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf 1 viagl 100 {*}$options]
-    load $name
-    set ring [property FIXED_BBOX]
-    set device [dict create cell $name type $type w $w l $l short $short \
-        ring_x [expr {[lindex $ring 2] * 0.005}] ring_y [expr {[lindex $ring 3] * 0.005}] \
-        ring_net [expr {[string match nfet* $type] ? "VSS" : "VDD"}]]
-    dict set made $key $device
-    return $device
+proc ring_net {device} {
+    expr {[string match nfet* [dict get $device type]] ? "VSS" : "VDD"}
 }
 
 # gates as devices: {device gate strip strip}
 proc inv {y a} {
-    list [list [mos nfet_01v8 1 0.15] $a VSS $y] [list [mos pfet_01v8 2 0.15] $a VDD $y]
+    list [list [mos nfet_01v8 1 0.15 1] $a VSS $y] [list [mos pfet_01v8 2 0.15 1] $a VDD $y]
 }
 proc slow {y a} {
-    list [list [mos nfet_01v8 0.5 0.5] $a VSS $y] [list [mos pfet_01v8 1 0.5] $a VDD $y]
+    list [list [mos nfet_01v8 0.5 0.5 1] $a VSS $y] [list [mos pfet_01v8 1 0.5 1] $a VDD $y]
 }
 proc nand {y a b mid} {
-    set n [mos nfet_01v8 2 0.15]
-    set p [mos pfet_01v8 2 0.15]
+    set n [mos nfet_01v8 2 0.15 1]
+    set p [mos pfet_01v8 2 0.15 1]
     list [list $n $a $mid $y] [list $n $b VSS $mid] [list $p $a VDD $y] [list $p $b VDD $y]
 }
 proc nand3 {y a b c mid} {
-    set n [mos nfet_01v8 3 0.15]
-    set p [mos pfet_01v8 2 0.15]
+    set n [mos nfet_01v8 3 0.15 1]
+    set p [mos pfet_01v8 2 0.15 1]
     list [list $n $a ${mid}1 $y] [list $n $b ${mid}2 ${mid}1] [list $n $c VSS ${mid}2] \
         [list $p $a VDD $y] [list $p $b VDD $y] [list $p $c VDD $y]
 }
 proc starved {y a mid} {
-    set n [mos nfet_01v8 0.5 20]
-    list [list $n $a $mid $y] [list $n $a VSS $mid] [list [mos pfet_01v8 2 0.15] $a VDD $y]
+    set n [mos nfet_01v8 0.5 20 1]
+    list [list $n $a $mid $y] [list $n $a VSS $mid] [list [mos pfet_01v8 2 0.15 1] $a VDD $y]
 }
 
 # break-before-make of one group
@@ -79,29 +64,23 @@ set hold_row [concat [starved rst_slow_n RST hold_mid] [inv rst_late rst_slow_n]
 set bands {}
 foreach {group w_sample w_tie} {a 1 4  b 1 4  c 2 8} {
     lappend bands [dict create \
-        devices [list [list [mos pfet_01v8_lvt $w_sample 0.35] sample_$group top_$group SUM] \
-                      [list [mos pfet_01v8_lvt $w_tie 0.35] tie_$group top_$group VREFS]] \
+        devices [list [list [mos pfet_01v8_lvt $w_sample 0.35 1] sample_$group top_$group SUM] \
+                      [list [mos pfet_01v8_lvt $w_tie 0.35 1] tie_$group top_$group VREFS]] \
         up [list SUM VREFS sample_$group tie_$group] down [list top_$group VDD]]
 }
 # the reset switch lies across the feedback, so its source and drain get short
 # contacts at the centre and no metal1 strips, which would couple SUM to OUT
-set reset_band [dict create devices [list [list [mos pfet_01v8_lvt 8 0.35 1] rst_n OUT SUM]] \
+set reset_band [dict create devices [list [list [mos pfet_01v8_lvt 8 0.35 1 1] rst_n OUT SUM]] \
     up {SUM rst_n} down {OUT VDD}]
 
 load $top
 units microns
 box values 0 0 0 0
 
-source [file join [file dirname [info script]] draw.tcl]
-
 # capacitor array
 # 7 x 6 grid at 16 by 14 um; the outer ring is dummies
 set pitch_x 16.0
 set pitch_y 14.0
-proc centre {i j} {
-    global pitch_x pitch_y
-    return [list [expr {$i * $pitch_x}] [expr {-$j * $pitch_y}]]
-}
 
 # groups about a common centroid, cfb down the middle column
 set pattern {
@@ -120,43 +99,10 @@ proc net_at {i j} {
 proc turned {i j} {
     expr {$i >= 4 && $i <= 5 && $j >= 1 && $j <= 4}
 }
-proc dummy {i j} {
-    expr {$i == 0 || $i == 6 || $j == 0 || $j == 5}
-}
-for {set i 0} {$i < 7} {incr i} {
-    for {set j 0} {$j < 6} {incr j} {
-        lassign [centre $i $j] x y
-        box values 0 0 0 0
-        if {[turned $i $j]} {
-            getcell $unit 180 child 0 0 parent ${x}um ${y}um
-        } else {
-            place $unit $x $y
-        }
-    }
-}
+place_array $unit 7 6 turned
 
-# dummies: top plate tied to its own bottom plate, bottom plates joined into a ring on VSS
-for {set i 0} {$i < 7} {incr i} {
-    for {set j 0} {$j < 6} {incr j} {
-        if {![dummy $i $j]} continue
-        lassign [centre $i $j] x y
-        rect metal4 [expr {$x + 4.4}] [expr {$y - 4.0}] [expr {$x + 6.2}] [expr {$y + 4.0}]
-    }
-}
-foreach j {0 5} {
-    for {set i 0} {$i < 6} {incr i} {
-        # the gap between the middle bottom dummies carries OUT out of the array
-        if {$j == 5 && $i == 3} continue
-        lassign [centre $i $j] x y
-        rect metal3 [expr {$x + 6.445}] [expr {$y - 2}] [expr {$x + $pitch_x - 6.445}] [expr {$y + 2}]
-    }
-}
-foreach i {0 6} {
-    for {set j 0} {$j < 5} {incr j} {
-        lassign [centre $i $j] x y
-        rect metal3 [expr {$x - 2}] [expr {$y - $pitch_y + 5.715}] [expr {$x + 2}] [expr {$y - 5.715}]
-    }
-}
+# dummy ring; the gap between the middle bottom dummies carries OUT out of the array
+dummy_ring 7 6 {across 3 5}
 
 # VIN bottom plates meet in metal2 under the plates, one line a row and a spine,
 # so no VIN metal3 lies beside a top plate
@@ -212,16 +158,6 @@ foreach i {2 3 4} {
 # buses: metal4 on each side, joined by metal5 lines over the top row of dummies
 set bus_x [dict create left:a -9.0 left:b -11.4 top_a 105.6 top_b 108.0 top_c 110.4 SUM 112.8]
 set top_line [dict create c -1.6 a 1.6 b 4.8]
-set spans [dict create]
-proc span {net y} {
-    global spans
-    if {[dict exists $spans $net]} {
-        lassign [dict get $spans $net] low high
-        dict set spans $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-    } else {
-        dict set spans $net [list $y $y]
-    }
-}
 foreach group {a b} {
     set ty [dict get $top_line $group]
     set lx [dict get $bus_x left:$group]
@@ -305,15 +241,6 @@ set line_pitch 1.0
 set lines {}
 set anchors [dict create]
 
-proc pad_offset {device} {
-    expr {[string match pfet* [dict get $device type]] ? 0.205 : 0.16}
-}
-
-proc drop {x y_from y_to} {
-    rect metal2 [expr {$x - 0.1}] [expr {min($y_from, $y_to)}] [expr {$x + 0.1}] [expr {max($y_from, $y_to)}]
-    via via2 $x $y_to 0.15 0.2
-}
-
 # supply strips and rings go down, every other strip and the gate up
 proc side {net down} {
     expr {$net in $down ? "down" : "up"}
@@ -347,7 +274,7 @@ proc transistor {entry x y down} {
     # guard ring
     set ringx [expr {$x - $rx}]
     via via1 $ringx $y 0.13 0.13
-    lappend drops [list [dict get $device ring_net] down $ringx $y]
+    lappend drops [list [ring_net $device] down $ringx $y]
 
     # source and drain strips
     foreach net [list $first $second] k {0 1} {
@@ -430,7 +357,7 @@ proc row_extent {entries up down} {
                 if {$net ni $up_nets} { lappend up_nets $net }
             } elseif {$net ni $down_nets} { lappend down_nets $net }
         }
-        set ring [dict get $device ring_net]
+        set ring [ring_net $device]
         if {$ring ni $down_nets} { lappend down_nets $ring }
     }
     set half [half_height $entries]

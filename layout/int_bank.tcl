@@ -2,20 +2,10 @@ set top int_bank
 # load reads back an old top cell and paints over it
 file delete $top.mag
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # device cells, made before units change
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03]
-
-proc mos {type w l nf {short 0}} {
-    set options {}
-    if {$short} {
-        set options {diffcov 25 viasrc 0 viadrn 0}
-    }
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf viagl 100 {*}$options]
-    load $name
-    set ring [property FIXED_BBOX]
-    return [dict create cell $name type $type w $w l $l nf $nf short $short \
-        ring_x [expr {[lindex $ring 2] * 0.005}] ring_y [expr {[lindex $ring 3] * 0.005}]]
-}
 
 # switch bands, one per group: select, park, inverter
 # generator w is per finger
@@ -33,16 +23,10 @@ load $top
 units microns
 box values 0 0 0 0
 
-source [file join [file dirname [info script]] draw.tcl]
-
 # capacitor array
 # 6 x 6 grid, column pitch 16 um and row pitch 14 um; the outer ring is dummies
 set pitch_x 16.0
 set pitch_y 14.0
-proc centre {i j} {
-    global pitch_x pitch_y
-    return [list [expr {$i * $pitch_x}] [expr {-$j * $pitch_y}]]
-}
 
 # groups about a common centroid, the fixed unit on IN
 # the group of eight fills the inner columns, so their units can be joined down
@@ -59,43 +43,10 @@ set pattern {
 proc turned {i j} {
     expr {($i == 3 || $i == 4) && $j >= 1 && $j <= 4}
 }
-for {set i 0} {$i < 6} {incr i} {
-    for {set j 0} {$j < 6} {incr j} {
-        lassign [centre $i $j] x y
-        box values 0 0 0 0
-        if {[turned $i $j]} {
-            getcell $unit 180 child 0 0 parent ${x}um ${y}um
-        } else {
-            place $unit $x $y
-        }
-    }
-}
+place_array $unit 6 6 turned
 
-# dummies: top plate tied to its own bottom plate, bottom plates joined into a ring on VSS
-proc dummy {i j} {
-    expr {$i == 0 || $i == 5 || $j == 0 || $j == 5}
-}
-for {set i 0} {$i < 6} {incr i} {
-    for {set j 0} {$j < 6} {incr j} {
-        if {![dummy $i $j]} continue
-        lassign [centre $i $j] x y
-        rect metal4 [expr {$x + 4.4}] [expr {$y - 4.0}] [expr {$x + 6.2}] [expr {$y + 4.0}]
-    }
-}
-foreach j {0 5} {
-    for {set i 0} {$i < 5} {incr i} {
-        # the gap between the last two bottom dummies carries OUT out of the array
-        if {$j == 5 && $i == 4} continue
-        lassign [centre $i $j] x y
-        rect metal3 [expr {$x + 6.445}] [expr {$y - 2}] [expr {$x + $pitch_x - 6.445}] [expr {$y + 2}]
-    }
-}
-foreach i {0 5} {
-    for {set j 0} {$j < 5} {incr j} {
-        lassign [centre $i $j] x y
-        rect metal3 [expr {$x - 2}] [expr {$y - $pitch_y + 5.715}] [expr {$x + 2}] [expr {$y - 5.715}]
-    }
-}
+# dummy ring; the gap between the last two bottom dummies carries OUT out of the array
+dummy_ring 6 6 {across 4 5}
 
 # bottom plates on OUT: the inner columns joined down their centres, each outer
 # unit to the inner one beside it, and the two inner columns in the last row.
@@ -141,17 +92,6 @@ foreach {shield tie} {22.83 23.9  56.87 56.1} {
 set bus_x [dict create \
     right:plate3 89.0 right:plate2 91.4 right:plate1 93.8 right:plate0 96.2 right:IN 98.6 \
     left:plate3 -9.0 left:plate2 -11.4 left:plate1 -13.8 left:plate0 -16.2]
-set bus_top [dict create]
-set bus_bottom [dict create]
-proc extend {name y} {
-    global bus_top bus_bottom
-    if {![dict exists $bus_top $name] || $y > [dict get $bus_top $name]} {
-        dict set bus_top $name $y
-    }
-    if {![dict exists $bus_bottom $name] || $y < [dict get $bus_bottom $name]} {
-        dict set bus_bottom $name $y
-    }
-}
 
 # lines joining the buses over the top dummies, the smallest group farthest from the first row
 set top_line [dict create plate3 -1.6 plate2 1.6 plate1 4.8 plate0 8.0]
@@ -161,8 +101,8 @@ dict for {net ty} $top_line {
     rect metal5 [expr {$lx - 0.8}] [expr {$ty - 0.8}] [expr {$rx + 0.8}] [expr {$ty + 0.8}]
     via via4 $lx $ty 0.59 0.59
     via via4 $rx $ty 0.59 0.59
-    extend left:$net $ty
-    extend right:$net $ty
+    span left:$net $ty
+    span right:$net $ty
 }
 
 # an inner unit joins the unit above it in metal4 when both are on one net, and
@@ -215,7 +155,7 @@ for {set row 0} {$row < 4} {incr row} {
         set bx [dict get $bus_x $half:$net]
         rect metal5 [expr {min($vx, $bx) - 0.8}] [expr {$ty - 0.8}] [expr {max($vx, $bx) + 0.8}] [expr {$ty + 0.8}]
         via via4 $bx $ty 0.59 0.59
-        extend $half:$net $ty
+        span $half:$net $ty
     }
 }
 
@@ -225,11 +165,6 @@ set line_pitch 1.0
 proc line {y x1 x2} {
     rect metal3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
 }
-proc drop {x y_from y_to} {
-    rect metal2 [expr {$x - 0.1}] [expr {min($y_from, $y_to)}] [expr {$x + 0.1}] [expr {max($y_from, $y_to)}]
-    via via2 $x $y_to 0.15 0.2
-}
-
 # place a transistor; nets are {gate ring strip0 strip1}, the outer strips of two fingers share strip0
 proc transistor {device x y nets lines} {
     set w [dict get $device w]
@@ -240,11 +175,7 @@ proc transistor {device x y nets lines} {
     lassign $nets gate ring first second
 
     # gate pads, above and below each finger, joined on the right
-    if {[dict get $device type] eq "pfet_01v8"} {
-        set pad [expr {$w / 2.0 + 0.205}]
-    } else {
-        set pad [expr {$w / 2.0 + 0.16}]
-    }
+    set pad [expr {$w / 2.0 + [pad_offset $device]}]
     set pitch [expr {$l + 0.29}]
     set left [expr {$x - ($nf - 1) * $pitch / 2.0 - max(($l - 0.04) / 2.0, 0.145)}]
     set right [expr {$x + $rx + 0.76}]
@@ -319,8 +250,8 @@ foreach group {3 2 1 0} {
     via via2 $link [dict get $lines csb_gate] 0.15 0.2
 
     dict set band_lines $group $lines
-    extend right:IN [dict get $lines IN]
-    extend right:plate$group [dict get $lines plate]
+    span right:IN [dict get $lines IN]
+    span right:plate$group [dict get $lines plate]
 }
 
 # reset switch, IN to OUT, below the bands
@@ -332,7 +263,7 @@ set reset_lines [dict create \
 set reset_x [expr {$band_x + [dict get $reset ring_x]}]
 lappend band_end [transistor $reset $reset_x $reset_y {RST VSS OUT IN} $reset_lines]
 set reset_pitch [expr {[dict get $reset l] + 0.29}]
-extend right:IN [dict get $reset_lines IN]
+span right:IN [dict get $reset_lines IN]
 
 # lines, buses and rails
 set end [expr {[tcl::mathfunc::max {*}$band_end] + 1.5}]
@@ -342,8 +273,8 @@ set edge_x [expr {$end + 2.6}]
 set short [expr {$end - 0.8}]
 
 dict for {net x} $bus_x {
-    rect metal4 [expr {$x - 0.6}] [expr {[dict get $bus_bottom $net] - 0.6}] \
-        [expr {$x + 0.6}] [expr {[dict get $bus_top $net] + 0.6}]
+    lassign [dict get $spans $net] low high
+    rect metal4 [expr {$x - 0.6}] [expr {$low - 0.6}] [expr {$x + 0.6}] [expr {$high + 0.6}]
 }
 foreach group {3 2 1 0} {
     set lines [dict get $band_lines $group]
@@ -387,13 +318,13 @@ rect metal2 [expr {$vdd_x - 0.2}] [dict get $band_lines 0 VDD] [expr {$vdd_x + 0
 # ports
 pin VDD metal2 $vdd_x [expr {$rail_top - 0.2}]
 pin VSS metal2 $vss_x [expr {$rail_top - 0.2}]
-pin IN metal4 $in_x [expr {[dict get $bus_top right:IN] + 0.4}]
+pin IN metal4 $in_x [expr {[lindex [dict get $spans right:IN] 1] + 0.4}]
 pin OUT metal3 $out_x [expr {$out_y - 0.2}]
 pin RST metal3 [expr {$edge_x - 0.2}] [dict get $reset_lines RST]
 
 # inner nets are labelled too, so the extracted netlist keeps the schematic's names
 foreach group {0 1 2 3} {
-    pin plate$group metal4 [dict get $bus_x right:plate$group] [expr {[dict get $bus_top right:plate$group] + 0.4}]
+    pin plate$group metal4 [dict get $bus_x right:plate$group] [expr {[lindex [dict get $spans right:plate$group] 1] + 0.4}]
     pin csb$group metal3 [expr {$band_x - 0.8}] [dict get $band_lines $group csb]
 }
 
