@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note in doc/failures/ records one failure met while the first cut was designed (2026-12-22) or while the channel was made quieter and its core drawn (2026-12-23), or while the CTIA lost its fixed load: what was seen, its cause and the fix. The figures in a note come from ``signoff sim signoff/readout.toml BENCH --corner CORNER`` runs of the working tree at the time, or from the scratch transients and DC checks that the note names, before the fix went in. They are not rerun in CI. The figures that CI holds are in README.md.
+Each note in doc/failures/ records one failure met while the first cut was designed (2026-12-22) or while the channel was made quieter and its core drawn (2026-12-23), or while the CTIA lost its fixed load, or while every leaf was drawn (2026-12-24): what was seen, its cause and the fix. The figures in a note come from ``signoff sim signoff/readout.toml BENCH --corner CORNER`` runs of the working tree at the time, or from the scratch transients and DC checks that the note names, before the fix went in. They are not rerun in CI. The figures that CI holds are in README.md.
 
 .. list-table::
    :header-rows: 1
@@ -156,3 +156,9 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - ctia_output_headroom
      - ctia_ota
      - inl at ss_hot and ff_hot_low, ctia_loop at ff_hot
+   * - extracted_bench_time
+     - layout/pex_netlist.tcl, every bench
+     - ``signoff sim`` at tt on the extracted leaves
+   * - settle_kick_check
+     - driver settling bench
+     - ``signoff run --only spec`` of signoff/core.toml, ss_cold
