@@ -86,9 +86,9 @@ foreach name {rise fall} edge [list $first $second] stop [list $second $end] fro
     lappend results $time
 }
 # adc kicks: the capacitor comes in from the far end of the range, and the
-# output must return to the level it held before. Sharing 5 pF with 5 pF from
-# 0.8 V away moves OUT by at most 0.4 V, so a kick under half of that means
-# the capacitor did not connect
+# output must return to the level it held before. A peak under 0.2 V means the
+# capacitor did not connect; the driver, which sinks far more than its 150 uA
+# source, holds the up kick to about 0.3 V at ss_cold
 set kick_least 0.2
 foreach name {up down} kick [list $kick_up $kick_down] stop [list $kick_up_end $kick_down_end] sign {1 -1} {
     lassign [level $rows $kick] before
