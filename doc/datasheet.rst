@@ -166,7 +166,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below are from ``signoff run --only spec`` of commit 4c81f1d at the five locked corners, on a clean clone after ``make rtl layout`` (2026-12-24), with ctia_ota and int_bank simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads. The circuits, benches and sequencer of that commit are those of commit 8c878a1. The clean-clone ``.ci/run`` of commit b8fb481, which changed only documents and records, gave the same figures and ended SIGNOFF PASS for readout. Typical is tt. Worst is the worst corner and, for the rows with mismatch samples, the worst sample, whose typical figure is the worst of the samples at tt. The source column says whether a figure comes from the transistors (extracted core), the fitted model or the logic flow.
+The figures below are from ``signoff run --only spec`` of commit 13af276 on both configurations at the five locked corners, on a clean clone after ``make rtl layout`` (2026-12-24), with every leaf simulated from its extracted layout (gain_ota and drv_net from signoff's own extraction). The settle figure at ss_cold is the post of the final commit run again on that run's data, because the kick check of the post then in use stopped it (doc/failures/settle_kick_check.rst). Typical is tt. Worst is the worst corner and, for the rows with mismatch samples, the worst sample, whose typical figure is the worst of the samples at tt. The source column says whether a figure comes from the transistors (extracted layout), the fitted model or the logic flow.
 
 .. list-table::
    :header-rows: 1
@@ -180,74 +180,74 @@ The figures below are from ``signoff run --only spec`` of commit 4c81f1d at the 
      - Source
    * - read noise, input-referred
      - 0.25 pF, 4x, 1 pF detector
-     - 293.4 e-
-     - 347.4 e- (ff_hot)
+     - 292.6 e-
+     - 346.6 e- (ff_hot)
      - 400 e-
      - transistors, .noise estimate
    * - read noise, unused units disconnected
      - as above, for comparison
-     - 346.2 e-
-     - 409.2 e- (ff_hot)
+     - 343.7 e-
+     - 406.3 e- (ff_hot)
      -
      - transistors, .noise estimate
    * - rise of the read noise with the units disconnected (switched_units_share)
      - as above
-     - 18.0 %
-     - 15.9 % (ss_cold, ff_hot_low)
+     - 17.5 %
+     - 15.3 % (ss_cold)
      - at least 12 %
      - transistors, .noise estimate
    * - CTIA reset kT/C, removed by the clamp
      - as above
-     - 836.1 e-
-     - 939.3 e- (ff_hot)
+     - 830.4 e-
+     - 932.2 e- (ff_hot)
      -
      - transistors, .noise estimate
    * - conversion gain
      - 0.25 pF, 4x
-     - 2.550 uV/e-
+     - 2.548 uV/e-
      -
      - 2.563 uV/e- nominal
      - transistors
    * - held gain against 0.25 pF (function_tt)
      - N = 1 at 1x and 4x, N = 4 at 4x
-     - -0.571 %
+     - -0.697 %
      -
      - 2 %
      - transistors
    * - held gain against the kit unit (function_corners)
      - as above
-     - -0.573 %
-     - -0.738 % (ff_hot)
+     - -0.699 %
+     - -0.886 % (ff_hot)
      - 2 %
      - transistors
    * - code slope against N kit units (slope_match)
      - 16 codes, 10 samples
-     - 0.618 % (sample 1)
-     - 0.784 % (ff_hot, sample 1)
+     - 0.543 % (sample 5)
+     - 0.709 % (ff_hot, sample 9)
      - 1 %
      - transistors
    * - held stage gain (stage_gain_match)
      - 1x, 2x, 4x, 10 samples
-     - 0.178 % (sample 2)
-     - 0.195 % (ss_hot, sample 2)
+     - 0.210 % (sample 5)
+     - 0.233 % (ff_hot, sample 5)
      - 1 %
      - transistors
    * - held slope of every setting (model_sweep_slope)
      - 16 codes at 1x, 2x, 4x
-     - 0.593 %
-     - 0.779 % (ff_hot)
+     - 0.703 %
+     - 0.877 % (ff_hot)
      - 1 %
      - fitted model
    * - INL at 1x (inl)
      - 0.25 pF, 10 nA ramp, 0.8 V
      - 0.019 %FS
-     - 0.052 %FS (ss_hot)
+     - 0.052 %FS (ff_hot_low)
      - 0.2 %FS
      - transistors
    * - INL at 4x
      - 0.25 pF, 2.75 nA ramp, 0.8 V
      - 0.021 %FS
-     - 0.046 %FS (ss_hot)
+     - 0.047 %FS (ss_hot)
      -
      - transistors
    * - INL of every setting (model_sweep_inl)
@@ -258,62 +258,62 @@ The figures below are from ``signoff run --only spec`` of commit 4c81f1d at the 
      - fitted model
    * - carry of a full-scale frame into the next
      - dark after full scale, 1x
-     - 0.002 %FS
-     - 0.003 %FS (ff_hot)
+     - 0.005 %FS
+     - 0.007 %FS (ff_hot_low)
      -
      - transistors
    * - carry of an overload (overload_carry)
      - dark after 25 nA at N = 1, 4x
-     - 0.055 %FS
-     - 0.077 %FS (ff_hot_low)
+     - 0.065 %FS
+     - 0.089 %FS (ff_hot_low)
      - 0.1 %FS
      - transistors
    * - detector bias error, IN - VREF (bias_error)
      - 3 sigma of 30 samples
-     - -4.45 to +3.80 mV
-     - -4.57 mV (ss_hot)
+     - -3.87 to +2.82 mV
+     - -3.97 mV (ss_hot)
      - 15 mV
      - transistors
    * - driver settling to 1 mV (settle)
      - 0.8 V into 5 pF, ADC kick
-     - 154.0 ns
-     - 210.3 ns (ff_hot_low)
+     - 154.2 ns
+     - 210.0 ns (ff_hot_low)
      - 250 ns
      - transistors
    * - supply power (power)
      - frame average
-     - 1.089 mW
+     - 1.088 mW
      - 1.147 mW (ff_hot)
      - 1.4 mW at tt
      - transistors
    * - CTIA phase margin (ctia_stable)
      - every code, gain and state
-     - 65.1 deg
+     - 65.0 deg
      - 62.1 deg (ff_hot)
      - 60 deg
      - transistors
    * - gain stage phase margin (gain_stable)
      - 1x, 2x, 4x and reset
-     - 91.7 deg
-     - 75.6 deg (ff_hot)
+     - 88.8 deg
+     - 72.9 deg (ff_hot)
      - 60 deg
      - transistors
    * - driver phase margin (driver_stable)
      - into 5 pF, every state
-     - 76.4 deg
-     - 69.7 deg (ff_hot)
+     - 74.2 deg
+     - 67.6 deg (ff_hot)
      - 60 deg
      - transistors
    * - model against transistors (model_agreement)
      - 2.5, 5, 10 nA at N = 1, 1x
-     - 0.090 %
-     - 0.155 % (ss_hot)
+     - 0.105 %
+     - 0.170 % (ss_hot)
      - 1 %
      - fitted model and transistors
 
 Power at the corners other than tt is printed by the frame bench and held to no row. The bias error is the mean less and plus three standard deviations over the 30 mismatch samples at each corner.
 
-The conversion gain at tt is the held gain that the noise bench measures at 0.25 pF and 4x. The frame bench's lit frame at code 0 and 4x reads 0.466 % below the nominal 2.563 uV/e- at tt.
+The conversion gain at tt is the held gain that the noise bench measures at 0.25 pF and 4x. The frame bench's lit frame at code 0 and 4x reads 0.533 % below the nominal 2.563 uV/e- at tt.
 
 Noise
 -----
@@ -333,46 +333,46 @@ The unused integration units are the CTIA's only output load. ctia_ota carries n
      - CTIA lag at code 0
      - reset kT/C left in the window, estimate
    * - tt
-     - 293.4 e-
-     - 346.2 e-
-     - 18.0 %
-     - 836.1 e-
-     - 98.2 ns
+     - 292.6 e-
+     - 343.7 e-
+     - 17.5 %
+     - 830.4 e-
+     - 99.3 ns
      - 0.7 e-
    * - ss_cold
-     - 245.3 e-
-     - 284.2 e-
-     - 15.9 %
-     - 712.7 e-
-     - 84.0 ns
+     - 244.6 e-
+     - 282.1 e-
+     - 15.3 %
+     - 708.3 e-
+     - 84.7 ns
      - 0.2 e-
    * - ss_hot
-     - 332.2 e-
-     - 385.2 e-
-     - 16.0 %
-     - 920.8 e-
-     - 111.4 ns
-     - 1.7 e-
-   * - ff_hot
-     - 347.4 e-
-     - 409.2 e-
-     - 17.8 %
-     - 939.3 e-
-     - 109.9 ns
-     - 1.6 e-
-   * - ff_hot_low
-     - 341.0 e-
-     - 395.4 e-
-     - 15.9 %
-     - 900.3 e-
-     - 113.1 ns
+     - 331.2 e-
+     - 382.4 e-
+     - 15.5 %
+     - 914.2 e-
+     - 112.5 ns
      - 1.8 e-
+   * - ff_hot
+     - 346.6 e-
+     - 406.3 e-
+     - 17.2 %
+     - 932.2 e-
+     - 111.3 ns
+     - 1.7 e-
+   * - ff_hot_low
+     - 340.7 e-
+     - 393.7 e-
+     - 15.5 %
+     - 895.0 e-
+     - 114.3 ns
+     - 2.0 e-
 
-The clamp removes the CTIA reset kT/C only as far as the CTIA has settled from its release when the clamp is taken. The charge still on IN then moves onto the feedback capacitor inside the window. The last column estimates that part as the reset kT/C times exp(-0.7 us / tau), with tau the CTIA's lag at code 0 fitted by the model bench at the same corner. It is at most 1.8 e-, so the read noise would not change at the precision given if it were counted. Neither .noise state can see it, and it is not counted in the read noise row.
+The clamp removes the CTIA reset kT/C only as far as the CTIA has settled from its release when the clamp is taken. The charge still on IN then moves onto the feedback capacitor inside the window. The last column estimates that part as the reset kT/C times exp(-0.7 us / tau), with tau the CTIA's lag at code 0 fitted by the model bench at the same corner. It is at most 2.0 e-, so the read noise would not change at the precision given if it were counted. Neither .noise state can see it, and it is not counted in the read noise row.
 
 .. image:: noise.png
 
-The plot shows the breakdown by block at ff_hot, the worst corner, from the noise bench of the same run. At ff_hot the CTIA sinks make 232.4 e-, the CTIA input pair 175.4 e-, the gain stage 111.0 e-, the rest of the CTIA 93.5 e-, the pad 85.3 e-, the driver 62.4 e- and the bank's open select switches 54.2 e-. The unused units narrow the CTIA's bandwidth, so they lower only the CTIA's share. The gain stage's share rises with the load (89.7 e- with the units disconnected). The pad's ESD diode and the bank's open select switches, whose leakage noise grows with temperature, do not move.
+The plot shows the breakdown by block at ff_hot, the worst corner, from the noise bench of the same run. At ff_hot the CTIA sinks make 230.7 e-, the CTIA input pair 174.1 e-, the gain stage 115.0 e-, the rest of the CTIA 93.0 e-, the pad 85.3 e-, the driver 61.7 e- and the bank's open select switches 53.7 e-. The unused units narrow the CTIA's bandwidth, so they lower only the CTIA's share. The gain stage's share rises with the load (94.5 e- with the units disconnected). The pad's ESD diode and the bank's open select switches, whose leakage noise grows with temperature, do not move.
 
 Detector and references
 -----------------------
@@ -390,32 +390,32 @@ VREF and VREFS are noiseless in the benches. The noise bench measures the transf
      - white density allowed at VREF alone
      - at VREFS alone
    * - tt
-     - 23.95 e-
-     - 8.37 e-
-     - 11.3 nV/rtHz
-     - 32.5 nV/rtHz
+     - 23.75 e-
+     - 8.78 e-
+     - 11.5 nV/rtHz
+     - 31.1 nV/rtHz
    * - ss_cold
-     - 25.87 e-
-     - 9.36 e-
-     - 12.2 nV/rtHz
-     - 33.7 nV/rtHz
+     - 25.69 e-
+     - 9.72 e-
+     - 12.3 nV/rtHz
+     - 32.6 nV/rtHz
    * - ss_hot
-     - 23.24 e-
-     - 8.26 e-
-     - 9.6 nV/rtHz
-     - 27.0 nV/rtHz
+     - 23.07 e-
+     - 8.57 e-
+     - 9.7 nV/rtHz
+     - 26.2 nV/rtHz
    * - ff_hot
-     - 22.54 e-
-     - 7.80 e-
-     - 8.8 nV/rtHz
-     - 25.4 nV/rtHz
+     - 22.31 e-
+     - 8.27 e-
+     - 8.9 nV/rtHz
+     - 24.1 nV/rtHz
    * - ff_hot_low
-     - 22.76 e-
-     - 8.52 e-
-     - 9.2 nV/rtHz
-     - 24.5 nV/rtHz
+     - 22.57 e-
+     - 8.89 e-
+     - 9.3 nV/rtHz
+     - 23.6 nV/rtHz
 
-VREF and VREFS with at most 8 nV/rtHz of white noise each at the pins keep the read noise under 400 e- at every corner (396.4 e- at ff_hot, adding the three in quadrature). VREF reaches the output with the CTIA's noise gain over its whole bandwidth, so its allowance is the tighter one. The bench's own sources, 50 ohm with 100 nF at the pin, add 3.9 e- at most. Flicker noise of the references was not characterised.
+VREF and VREFS with at most 8 nV/rtHz of white noise each at the pins keep the read noise under 400 e- at every corner (395.4 e- at ff_hot, adding the three in quadrature). VREF reaches the output with the CTIA's noise gain over its whole bandwidth, so its allowance is the tighter one. The bench's own sources, 50 ohm with 100 nF at the pin, add 3.6 e- at ff_hot. Flicker noise of the references was not characterised.
 
 Absolute gain
 -------------
@@ -433,9 +433,9 @@ The 48 gain settings (16 codes at 1x, 2x and 4x) are characterised on the real-n
 
 .. image:: sweep.png
 
-Over all 48 settings the fitted model's held slope lies within 0.779 % of G T / (N C_kit) (ff_hot, code 0 at 4x) and its INL within 0.004 %FS, from the model bench of the same run. doc/sweep.rst and doc/sweep.png come from the ``make sweep`` run of the same commit, whose figures are the same. The worst setting is code 0, where the CTIA's feedback factor is least, so its finite gain weighs most.
+Over all 48 settings the fitted model's held slope lies within 0.877 % of G T / (N C_kit) (ff_hot, code 0 at 2x) and its INL within 0.004 %FS, from the model bench of the same run. doc/sweep.rst and doc/sweep.png come from the ``make sweep`` run of commit f41fc2d, with the same circuits, whose figures differ by at most 0.0004 %. The worst setting is code 0, where the CTIA's feedback factor is least, so its finite gain weighs most.
 
-The 2x and 4x Cs groups carry trims of +0.2 % and +0.45 % against the gain that their tracking loops lose to finite gain and to the lag frozen when SMP opens (51 to 90 ns at 4x over the corners, fitted by the model bench). The trims are right for a steady photocurrent. A light pulse that ends before SMP opens leaves the tracking loop with no lag, so it reads up to 0.2 % high at 2x and 0.45 % high at 4x. The 1x gain has no trim.
+The 2x and 4x Cs groups carry trims of +0.2 % and +0.45 % against the gain that their tracking loops lose to finite gain and to the lag frozen when SMP opens (54 to 94 ns at 4x over the corners, fitted by the model bench). The trims are right for a steady photocurrent. A light pulse that ends before SMP opens leaves the tracking loop with no lag, so it reads up to 0.2 % high at 2x and 0.45 % high at 4x. The 1x gain has no trim.
 
 Output and settling
 -------------------
@@ -446,7 +446,7 @@ The settle bench steps the driver's input by 0.8 V both ways into the 5 pF load,
 
 .. image:: frame.png
 
-The frame bench runs the whole channel under readout_ctrl (in ngspice's d_cosim) from a supply and reference ramp: three blank frames, a dark frame, a full-scale frame (10 nA, code 0, 1x), a dark frame, then at code 0 and 4x a dark frame, a lit frame (2.5 nA), an overload window (25 nA, ten times full scale) and two dark frames, and last a dark and a lit frame at code 3 and 4x (6.25 nA), with the ADC's switch and capacitor at OUT. At tt the dark frame after full scale moves by 0.002 % of full scale (carry_pct) and the first dark frame after the overload by 0.055 % (overload_carry), and the second dark frame after it is back within 0.0001 %.
+The frame bench runs the whole channel under readout_ctrl (in ngspice's d_cosim) from a supply and reference ramp: three blank frames, a dark frame, a full-scale frame (10 nA, code 0, 1x), a dark frame, then at code 0 and 4x a dark frame, a lit frame (2.5 nA), an overload window (25 nA, ten times full scale) and two dark frames, and last a dark and a lit frame at code 3 and 4x (6.25 nA), with the ADC's switch and capacitor at OUT. At tt the dark frame after full scale moves by 0.005 % of full scale (carry_pct) and the first dark frame after the overload by 0.065 % (overload_carry), and the second dark frame after it is back within 0.0001 % (within 0.0004 % at every corner).
 
 Sequencer implementation
 ------------------------
@@ -480,7 +480,7 @@ The figures are from the flow and logic benches of the same run. The routed bloc
 Layout
 ------
 
-ctia_ota and int_bank are drawn by Magic scripts (layout/ctia_ota.tcl, layout/int_bank.tcl) and every bench simulates their extracted netlists. The other blocks are schematics with estimated wire loads.
+Every leaf of the channel is drawn by a Magic script (layout/CELL.tcl over layout/draw.tcl and layout/rows.tcl) and every bench simulates the extracted leaves. gain_ota and drv_net are simulated on signoff's own extraction, which keeps Magic's double count of the MIM plate coupling, because signoff refuses the project's extraction of those two (README, Layout). The channel's own floorplan and the wiring between the leaves are not drawn.
 
 .. list-table::
    :header-rows: 1
@@ -494,20 +494,55 @@ ctia_ota and int_bank are drawn by Magic scripts (layout/ctia_ota.tcl, layout/in
    * - ctia_ota
      - 29,613 um^2
      - input pair, sinks and sources interdigitated with dummies, guard rings, no capacitor at the output
+   * - gain_net
+     - 31,128 um^2
+     - Cs groups of 4, 4 and 8 units and 4 Cfb units in one array about a common centroid inside a dummy ring, Cs bottom plates on VIN and Cfb bottom plates on OUT, trims above their groups, switches and local logic beside and below
+   * - gain_ota
+     - 31,226 um^2
+     - pair and load interdigitated with dummies, tail copies about their diode, Miller and filter MIM arrays
+   * - drv_net
+     - 6,604 um^2
+     - Cin and Cf units interleaved about one centroid inside a dummy ring, reset switch beside
+   * - drv_ota
+     - 15,302 um^2
+     - pair, mirror halves and PMOS copies each in A B B A order with dummies, Miller and filter MIM pairs, filter resistor in four segments
+   * - bias
+     - 2,174 um^2
+     - the four upper units on one strip, each cascode with its dummies
+   * - channel
+     - 128,276 um^2
+     - sum of the seven leaves, a lower bound
 
-Areas are the bounding boxes of the GDS that ``make layout`` wrote for the same run. In the same run signoff/core.toml read ctia_ota_stable 62.14 deg at worst (ff_hot) and int_bank_match 0.528 % (tt, sample 1) against 1 %. DRC and LVS of both blocks were not part of that run. They pass in the clean-clone ``.ci/run`` of commit b8fb481. Both blocks are signed off on the project's own extraction, which removes the plate coupling that Magic counts twice for a lone kit MIM unit (README, Layout).
+Areas are the bounding boxes of the GDS that ``make layout`` writes. In the same run signoff/core.toml read ctia_ota_stable 62.09 deg (ff_hot), int_bank_match 0.453 % (tt, sample 5), gain_ota_stable 72.86 deg (ff_hot), gain_net_match 0.272 % (tt, sample 8), drv_ota_stable 67.62 deg (ff_hot), drv_net_settle 209.97 ns (ff_hot_low, with 162.96 ns at ss_cold from the post run again) and bias_power 1.094 mW (tt), each on its own leaf drawn and the others drawn too. DRC, LVS and extraction of all seven leaves pass in ``signoff run signoff/core.toml --only drc,lvs,pex``.
 
 .. image:: int_bank.png
+   :alt: int_bank
 
 .. image:: ctia_ota.png
+   :alt: ctia_ota
+
+.. image:: gain_net.png
+   :alt: gain_net
+
+.. image:: gain_ota.png
+   :alt: gain_ota
+
+.. image:: drv_net.png
+   :alt: drv_net
+
+.. image:: drv_ota.png
+   :alt: drv_ota
+
+.. image:: bias.png
+   :alt: bias
 
 Not characterised
 -----------------
 
-- The gain stage, the driver and the bias block are schematics with estimated wire loads. No layout of the whole channel exists, and the routed sequencer is not merged with it.
+- The leaves are drawn and extracted one by one. No layout of the whole channel exists, so the wiring between the leaves is not extracted, and the routed sequencer is not merged with it. gain_ota and drv_net are simulated with the MIM plate coupling that Magic counts twice.
 - Matching is judged on 10 mismatch samples at four corners for the code slopes and stage gains, and on 30 for the bias error. No larger Monte Carlo run was made.
 - Read noise is an estimate from .noise in two states. The detector's shunt and dark current, the reset kT/C left in the window and the ADC's own kT/C are outside the figure, as stated above.
 - The 48 gain settings are characterised on the fitted model. On transistors the benches cover N = 1 at 1x and 4x (inl, frame), N = 4 at 4x (frame) and every code's slope at the ramp (gains).
 - Overload was simulated at 25 nA, ten times full scale at N = 1 and 4x, only. A 100 nA window at 4x stops ngspice when IN falls onto the bench pad's ESD diode, so it was not characterised. Overload at 1x and 2x and a gain change right after an overload were not simulated. Charge that saturates the CTIA before the clamp is lost to the window, so by a hand estimate at ss_cold an input above about 29 times full scale at 1x reads dark, and the ADC cannot tell a very bright input from a dark one.
 - Supply rejection, the response to noise on VDD, and start-up from a supply ramp faster than 10 us were not characterised.
-- Only the five locked corners and the four crossings of ``make crossings`` were simulated. At the crossings (doc/crossings.rst, the run of commit 3d525be) every held row was met, with 336.1 e- of read noise at worst (tt, 85 C, 1.71 V, passives high) and the least CTIA phase margin, 60.62 deg, at ff, -40 C, 1.89 V with passives low.
+- Only the five locked corners and the four crossings of ``make crossings`` were simulated. At the crossings (doc/crossings.rst, the run of commit 13af276) every held row was met where its bench ran, with the least CTIA phase margin, 60.91 deg, at ff, -40 C, 1.89 V with passives low. The noise bench did not run through at tt, 85 C, 1.71 V (ngspice stopped its held-gain transient), and a scratch copy with the gear method read 335.4 e- there. The settle figure at ss, -40 C, 1.71 V, 126.22 ns, is the final post run again on that run's data.

@@ -162,3 +162,6 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - settle_kick_check
      - driver settling bench
      - ``signoff run --only spec`` of signoff/core.toml, ss_cold
+   * - noise_crossing_timestep
+     - noise bench
+     - ``make crossings``, tt_hot_low; open
