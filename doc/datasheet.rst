@@ -513,7 +513,7 @@ Every leaf of the channel is drawn by a Magic script (layout/CELL.tcl over layou
      - 128,276 um^2
      - sum of the seven leaves, a lower bound
 
-Areas are the bounding boxes of the GDS that ``make layout`` writes. In the same run signoff/core.toml read ctia_ota_stable 62.09 deg (ff_hot), int_bank_match 0.453 % (tt, sample 5), gain_ota_stable 72.86 deg (ff_hot), gain_net_match 0.272 % (tt, sample 8), drv_ota_stable 67.62 deg (ff_hot), drv_net_settle 209.97 ns (ff_hot_low, with 162.96 ns at ss_cold from the post run again) and bias_power 1.094 mW (tt), each on its own leaf drawn and the others drawn too. DRC, LVS and extraction of all seven leaves pass in ``signoff run signoff/core.toml --only drc,lvs,pex``.
+Areas are the bounding boxes of the GDS that ``make layout`` writes. In the same run signoff/core.toml read ctia_ota_stable 62.09 deg (ff_hot), int_bank_match 0.453 % (tt, sample 5), gain_ota_stable 72.86 deg (ff_hot), gain_net_match 0.272 % (tt, sample 8), drv_ota_stable 67.62 deg (ff_hot), drv_net_settle 209.97 ns (ff_hot_low, with 162.96 ns at ss_cold from the post run again) and bias_power 1.094 mW (tt), each on its own leaf drawn and the others drawn too. DRC, LVS and extraction of all seven leaves pass in ``signoff run signoff/core.toml --only drc,lvs,pex`` of commit 62dec35, whose layouts XOR empty against those of commit 13af276.
 
 .. image:: int_bank.png
    :alt: int_bank

@@ -2,7 +2,7 @@
 
 A low-noise photocurrent readout channel for a SKY130 microcontroller. It reads an external InGaAs photodiode through a pad, integrates its current on a capacitive transimpedance amplifier (CTIA), amplifies the change by 1, 2 or 4 in a switched-capacitor stage that also holds it, and drives the held voltage into the 5 pF sampling capacitor of the on-chip ADC. It runs from one 1.71 to 1.89 V supply on sky130 1.8 V devices and cap_mim_m3_1 capacitors, and a SystemVerilog sequencer runs reset, integration and sampling.
 
-The CTIA integrates on 1 to 16 units of 0.25 pF. The units that a gain code leaves out of the feedback path are switched onto the CTIA output as load, so the amplifier's noise bandwidth narrows as its gain rises. They are its only output load: ctia_ota carries no fixed capacitance. In the noise bench of the run behind the results table the read noise at the highest gain rose by 15.9 to 18.0 % over the corners with the unused units disconnected (project row switched_units_share, at least 12 %). The CTIA and gain-stage arrangement descends from the interface CTIA and sensitivity-adjustment stage of Lee, Park, Lee and Kim, "Design of a Prototype 64-Channel ROIC for SWIR Imaging Sensor Applications", Section II (Circuit Implementation).
+The CTIA integrates on 1 to 16 units of 0.25 pF. The units that a gain code leaves out of the feedback path are switched onto the CTIA output as load, so the amplifier's noise bandwidth narrows as its gain rises. They are its only output load: ctia_ota carries no fixed capacitance. In the noise bench of the run behind the results table the read noise at the highest gain rose by 15.3 to 17.5 % over the corners with the unused units disconnected (project row switched_units_share, at least 12 %). The CTIA and gain-stage arrangement descends from the interface CTIA and sensitivity-adjustment stage of Lee, Park, Lee and Kim, "Design of a Prototype 64-Channel ROIC for SWIR Imaging Sensor Applications", Section II (Circuit Implementation).
 
 ```
  detector  pad            CTIA                     gain stage, S/H            driver             ADC
