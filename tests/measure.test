@@ -509,6 +509,44 @@ test excess_pct-4 {a zero reference fails} -body {
     measure::excess_pct 492.3 0
 } -returnCodes error -match glob -result {*must be positive}
 
+# held gains of 1.003, 2 x 0.999 and 4 x 0.995 over a dark change of 1 mV
+proc stage_frames {errors} {
+    set frames [dict create]
+    foreach gain {1 2 4} error $errors {
+        dict set frames $gain,0 {0.001 1.25}
+        dict set frames $gain,1 [list [expr {0.001 + 0.8 / $gain}] [expr {1.25 - 0.8 * $error}]]
+    }
+    return $frames
+}
+
+test stage_errors-1 {held stage errors, dark subtracted, in both orders} {
+    lmap errors {{1.003 0.999 0.995} {0.995 0.999 1.003}} {
+        lmap row [measure::stage_errors [stage_frames $errors] {1 2 4}] { format %.3f [lindex $row 4] }
+    }
+} {{0.300 -0.100 -0.500} {-0.500 -0.100 0.300}}
+
+test stage_errors-2 {a gain twice too high reads 100 % and a stage that does not invert -200 %} {
+    lmap row [measure::stage_errors [stage_frames {1.0 2.0 -1.0}] {1 2 4}] { format %.1f [lindex $row 4] }
+} {0.0 100.0 -200.0}
+
+test stage_errors-3 {a missing dark frame fails} -body {
+    measure::stage_errors [dict remove [stage_frames {1 1 1}] 4,0] {1 2 4}
+} -returnCodes error -match glob -result {no dark frame at gain 4}
+
+test stage_errors-4 {an input that falls fails} -body {
+    set frames [stage_frames {1 1 1}]
+    dict set frames 2,1 {-0.1 1.65}
+    measure::stage_errors $frames {1 2 4}
+} -returnCodes error -match glob -result {ctia change at gain 2 is not positive}
+
+test stage_line-1 {a line off the window fails} -body {
+    measure::stage_line {4 1 1.0008e-06 2.00008e-05 0.47 0.671 0.444} 20e-6
+} -returnCodes error -match glob -result {*not the 20 us window}
+
+test stage_line-2 {a garbled value fails} -body {
+    measure::stage_line {4 1 1e-6 21e-6 0.5 x 1.2} 20e-6
+} -returnCodes error -match glob -result {'x' is not a number}
+
 removeDirectory measure_scratch
 set failed $::tcltest::numTests(Failed)
 cleanupTests

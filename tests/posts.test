@@ -536,84 +536,6 @@ test bank-5 {no code file fails} -body {
     run_post bank.tcl $folder
 } -match glob -result {fails *no code file*}
 
-# held gains of 1.003, 2 x 0.999 and 4 x 0.995 over a dark change of 1 mV
-proc stage_case {name {errors {1.003 0.999 0.995}}} {
-    set folder [file join $::scratch $name]
-    file delete -force $folder
-    file mkdir $folder
-    set handle [open [file join $folder stage.txt] w]
-    foreach gain {1 2 4} error $errors {
-        set change [expr {0.8 / $gain}]
-        puts $handle "stage $gain 0 1.0008e-06 2.10008e-05 0.5 0.501 1.25"
-        puts $handle "stage $gain 1 1.0008e-06 2.10008e-05 0.5 [expr {0.501 + $change}] [expr {1.25 - 0.8 * $error}]"
-    }
-    close $handle
-    return $folder
-}
-
-test stage-1 {largest held stage error, dark subtracted} {
-    figure [run_post stage.tcl [stage_case known]] stage_err_pct
-} 0.5000
-
-test stage-2 {the largest error in the other order} {
-    figure [run_post stage.tcl [stage_case swapped {0.995 0.999 1.003}]] stage_err_pct
-} 0.5000
-
-test stage-3 {a gain twice too high reads 100 %} {
-    figure [run_post stage.tcl [stage_case doubled {1.0 2.0 1.0}]] stage_err_pct
-} 100.0000
-
-test stage-4 {a missing dark frame fails} -body {
-    set folder [stage_case nodark]
-    set path [file join $folder stage.txt]
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    regsub -line {^stage 4 0 .*$} $text {} text
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    run_post stage.tcl $folder
-} -match glob -result {fails *no dark frame at gain 4*}
-
-test stage-5 {a repeated frame fails} -body {
-    set folder [stage_case repeated]
-    set handle [open [file join $folder stage.txt] a]
-    puts $handle "stage 2 1 1.0008e-06 2.10008e-05 0.5 0.901 0.45"
-    close $handle
-    run_post stage.tcl $folder
-} -match glob -result {fails *repeats frame 1 at gain 2*}
-
-test stage-6 {a garbled value fails} -body {
-    set folder [stage_case garbled]
-    set handle [open [file join $folder stage.txt] a]
-    puts $handle "stage 8 1 1e-6 21e-6 0.5 x 1.2"
-    close $handle
-    run_post stage.tcl $folder
-} -match glob -result {fails *'x' is not a number*}
-
-test stage-7 {a stage that does not invert reads 200 %} {
-    figure [run_post stage.tcl [stage_case upright {1.0 -1.0 1.0}]] stage_err_pct
-} 200.0000
-
-test stage-7a {an input that falls in the lit frame fails} -body {
-    set folder [stage_case falling]
-    set path [file join $folder stage.txt]
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    regsub -line {^stage 2 1 (\S+) (\S+) 0.5 \S+} $text {stage 2 1 \1 \2 0.5 0.1} text
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    run_post stage.tcl $folder
-} -match glob -result {fails *ctia change at gain 2 is not positive*}
-
-test stage-8 {no stage file fails} -body {
-    set folder [stage_case empty]
-    file delete [file join $folder stage.txt]
-    run_post stage.tcl $folder
-} -match glob -result {fails *no *stage.txt*}
 
 removeDirectory posts_scratch
 set failed $::tcltest::numTests(Failed)

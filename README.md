@@ -168,6 +168,7 @@ CPU seconds (user and system) of one run at tt, from `/usr/bin/time signoff sim 
 | core_loop | core | 69 s | 5 |
 | noise | readout | 48 s | 5 |
 | gains | readout | 43 s | 40 |
+| stage_core, the gains deck | core | 43 s | 10 |
 | bank | core | 42 s | 10, and 10 more under the seven-unit fault |
 | gain_core_loop | core | 26 s | 5 |
 | inl | readout | 24 s | 5 |
@@ -175,13 +176,12 @@ CPU seconds (user and system) of one run at tt, from `/usr/bin/time signoff sim 
 | offset | readout | 21.5 s | 120 |
 | bias_core | core | 20 s | 1 |
 | driver_core_loop | core | 17.5 s | 5 |
-| stage_core | core | 17 s | 10 |
 | driver_loop | readout | 17 s | 5 |
 | driver_core | core | 16 s | 5 |
 | settle | readout | 15 s | 5 |
 | logic | readout | 7.3 s | 1, and six more under the planted sequencer slips |
 
-The extracted leaves first made every bench two to four times slower, because Magic extracts each finger of a transistor as a device of its own. layout/pex_netlist.tcl now joins the fingers of each transistor back into one multi-finger instance, as the schematic writes it, which took the five leaves on the project's extraction from 499 device instances to 276, MIM units and resistors included. gain_ota and drv_net, on signoff's own extraction, keep their fingers. The gains and stage decks step at most 40 and 80 ns on their ramps (10 and 20 ns before), which moved no figure by more than 0.002 % at tt. `make test` runs the two configurations at once, so that the fault runs of each, which keep few cores busy, overlap the benches of the other. In the spec run behind the results table, `signoff run --only spec` took 377 s on signoff/core.toml and 1,190 s on signoff/readout.toml, run side by side on 8 cores while `make crossings` ran its four workers beside them. The whole `.ci/run` of commit b8fb481, before the leaves were drawn, took 33 min 11 s.
+The extracted leaves first made every bench two to four times slower, because Magic extracts each finger of a transistor as a device of its own. layout/pex_netlist.tcl now joins the fingers of each transistor back into one multi-finger instance, as the schematic writes it, which took the five leaves on the project's extraction from 499 device instances to 276, MIM units and resistors included. gain_ota and drv_net, on signoff's own extraction, keep their fingers. The gains deck steps at most 40 ns on its code ramps and 80 ns in its frames (10 and 20 ns before), which moved no figure by more than 0.002 % at tt. `make test` runs the two configurations at once, so that the fault runs of each, which keep few cores busy, overlap the benches of the other. In the spec run behind the results table, `signoff run --only spec` took 377 s on signoff/core.toml and 1,190 s on signoff/readout.toml, run side by side on 8 cores while `make crossings` ran its four workers beside them. The whole `.ci/run` of commit b8fb481, before the leaves were drawn, took 33 min 11 s.
 
 ## Layout of the project
 
