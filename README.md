@@ -192,7 +192,7 @@ cells/ holds one block a file (leaves bias, ctia_ota, int_bank, gain_ota, gain_n
 | Command | Does |
 |---|---|
 | `make` | builds the sequencer and the layouts and runs the whole channel at the typical corner under it (the frame bench), then prints the held outputs |
-| `make layout` | draws int_bank and ctia_ota in Magic, checks their DRC and writes their extracted netlists into build/layout |
+| `make layout` | draws the seven leaves in Magic, checks their DRC and writes their extracted netlists into build/layout |
 | `make test` | unit tests of the measurement, extraction, model and flow code and the sequencer's planted slips, sequencer lint, the layouts, then `signoff run` on every configuration in signoff/, all at once |
 | `make crossings` | every analog bench at the four crossings, written to doc/crossings.rst (outside CI) |
 | `make sweep` | the model bench at every corner, one after another, and every gain setting's slope error and INL written to doc/sweep.rst (outside CI) |
