@@ -76,9 +76,14 @@ CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.t
 # every configuration at once, so that the fault runs of one, which keep few
 # cores busy, overlap the benches of another; each report prints as it ends
 test: rtl lint unit layout
+	@rm -f $(CONFIGS:%=build/signoff/%/report.json)
 	@$(MAKE) --no-print-directory -k -O -j $(words $(CONFIGS)) $(CONFIGS:%=signoff-%)
+	@for config in $(CONFIGS); do \
+		test -s build/signoff/$$config/report.json || { echo "no report of signoff run signoff/$$config.toml" >&2; exit 1; }; \
+	done
 
-signoff-%:
+# a static pattern, since make looks for no implicit rule of a phony target
+$(CONFIGS:%=signoff-%): signoff-%:
 	$(SIGNOFF) run signoff/$*.toml
 
 .PHONY: $(CONFIGS:%=signoff-%)

@@ -165,3 +165,6 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - noise_crossing_timestep
      - noise bench
      - ``make crossings``, tt_hot_low; open
+   * - make_test_phony
+     - Makefile
+     - clean-clone ``.ci/run``
