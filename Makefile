@@ -74,19 +74,20 @@ unit:
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
 # every configuration at once, so that the fault runs of one, which keep few
-# cores busy, overlap the benches of another; each report prints as it ends
+# cores busy, overlap the benches of another; each report prints as its run
+# ends. Plain shell jobs, because a parallel make hands its flags to the
+# OpenROAD flow's own make
 test: rtl lint unit layout
-	@rm -f $(CONFIGS:%=build/signoff/%/report.json)
-	@$(MAKE) --no-print-directory -k -O -j $(words $(CONFIGS)) $(CONFIGS:%=signoff-%)
+	@rm -f $(CONFIGS:%=build/signoff/%/report.json) $(CONFIGS:%=build/%.run.status)
 	@for config in $(CONFIGS); do \
-		test -s build/signoff/$$config/report.json || { echo "no report of signoff run signoff/$$config.toml" >&2; exit 1; }; \
-	done
-
-# a static pattern, since make looks for no implicit rule of a phony target
-$(CONFIGS:%=signoff-%): signoff-%:
-	$(SIGNOFF) run signoff/$*.toml
-
-.PHONY: $(CONFIGS:%=signoff-%)
+		( $(SIGNOFF) run signoff/$$config.toml > build/$$config.run.log 2>&1; echo $$? > build/$$config.run.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		echo "$(SIGNOFF) run signoff/$$config.toml"; \
+		cat build/$$config.run.log; \
+		test "$$(cat build/$$config.run.status 2>/dev/null)" = 0 || status=1; \
+		test -s build/signoff/$$config/report.json || { echo "no report of signoff run signoff/$$config.toml" >&2; status=1; }; \
+	done; exit $$status
 
 clean:
 	rm -rf build

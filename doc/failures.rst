@@ -168,3 +168,6 @@ Each note in doc/failures/ records one failure met while the first cut was desig
    * - make_test_phony
      - Makefile
      - clean-clone ``.ci/run``
+   * - make_test_flow_jobs
+     - Makefile, flow/run.tcl
+     - clean-clone ``.ci/run``, flow bench

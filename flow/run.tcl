@@ -84,6 +84,11 @@ proc flow::run {work} {
 
     # abc hangs under a long TMPDIR
     set ::env(TMPDIR) /tmp
+    # the flow's makefile is not safe in parallel, so its make must not join
+    # the jobs and keep-going flags of a make that called signoff
+    foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
+        unset -nocomplain ::env($name)
+    }
     set log [file join $orfs make.log]
     set status [catch {
         exec make -C $orfs -f [file join $::env(FLOW_HOME) Makefile] \

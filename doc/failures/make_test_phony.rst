@@ -17,6 +17,6 @@ with no rule and no file counts as done.
 Fix
 ---
 
-The rule is now a static pattern over the configurations, which make takes as
-an explicit rule, and ``make test`` removes each configuration's report.json
-before the runs and fails unless every one was written again.
+``make test`` removes each configuration's report.json before the runs and
+fails unless every one was written again. The runs themselves are now shell
+jobs (make_test_flow_jobs).

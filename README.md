@@ -18,7 +18,7 @@ The CTIA integrates on 1 to 16 units of 0.25 pF. The units that a gain code leav
 
 ## Results
 
-doc/datasheet.rst is the integrator's reference manual, with the pins, timing, operating conditions, electrical characteristics at every corner and the main curves. The table below gives the worst figure over the corners tt, ss_cold, ss_hot, ff_hot and ff_hot_low, and over the mismatch samples where a row has them, from spec/values.csv of `signoff run --only spec` on both configurations, run side by side on a clean clone of commit 13af276 after `make rtl layout` (2026-12-24). Every leaf of the channel is drawn, and every bench simulated its extraction (gain_ota and drv_net on signoff's own, the other five on the project's). signoff words every verdict of signoff/readout.toml "on the schematic", because that configuration is of kind models, and the only cells it names as simulated from a SPICE netlist are the kit's sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__inv_2 that drive the logic pins and the ADC switch in the benches. Later commits changed the layout scripts without changing a shape (the GDS of every leaf XORs empty against that run's), and the settle post's kick check, as the next paragraph says. Read noise is an estimate from .noise in the two sampling states, since ngspice has no periodic noise analysis.
+doc/datasheet.rst is the integrator's reference manual, with the pins, timing, operating conditions, electrical characteristics at every corner and the main curves. The table below gives the worst figure over the corners tt, ss_cold, ss_hot, ff_hot and ff_hot_low, and over the mismatch samples where a row has them, from spec/values.csv of `signoff run --only spec` on both configurations, run side by side on a clean clone of commit 13af276 after `make rtl layout` (2026-12-24). Every leaf of the channel is drawn, and every bench simulated its extraction (gain_ota and drv_net on signoff's own, the other five on the project's). signoff words every verdict of signoff/readout.toml "on the schematic", because that configuration is of kind models, and the only cells it names as simulated from a SPICE netlist are the kit's sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__inv_2 that drive the logic pins and the ADC switch in the benches. Later commits changed the layout scripts without changing a shape (the GDS of every leaf XORs empty against that run's), the settle post's kick check, as the next paragraph says, and the bench of gain_net_match, which now runs the gains deck. The clean-clone `.ci/run` of commit b841522 gave the same values.csv on both configurations, with the settle figures at every corner, gain_net_match from its new bench, and no flow figures, because the OpenROAD flow stopped there under the make flags that reached it (doc/failures/make_test_flow_jobs.rst). Both rows come from that run in the table. Read noise is an estimate from .noise in the two sampling states, since ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -48,12 +48,12 @@ doc/datasheet.rst is the integrator's reference manual, with the pins, timing, o
 | ctia_ota_stable (signoff/core.toml) | at least 60 deg | 62.1 deg | ff_hot |
 | int_bank_match (signoff/core.toml), 10 samples | at most 1 % | 0.453 % | tt, sample 5 |
 | gain_ota_stable (signoff/core.toml) | at least 60 deg | 72.9 deg | ff_hot |
-| gain_net_match (signoff/core.toml), 10 samples | at most 1 % | 0.272 % | tt, sample 8 |
+| gain_net_match (signoff/core.toml), 10 samples | at most 1 % | 0.210 % | tt, sample 5 |
 | drv_ota_stable (signoff/core.toml) | at least 60 deg | 67.6 deg | ff_hot |
 | drv_net_settle (signoff/core.toml) | at most 250 ns | 210.0 ns | ff_hot_low |
 | bias_power (signoff/core.toml), from a 6 us transient | at most 1.4 mW | 1.094 mW | tt |
 
-In that run the settle bench of both configurations gave no value at ss_cold: the post's check that the ADC's kick had happened asked for 0.3 V, and the extracted driver held the up kick to 0.2996 V there. The check now asks for 0.2 V (doc/failures/settle_kick_check.rst), and the post run again on the same run's data reads 162.96 ns at ss_cold. Every other figure of that run met its row at every corner it is held at. All seven rows of signoff/core.toml were met there, each on its leaf drawn with every other leaf drawn too. signoff/pending keeps the planted fault bank_units_exchanged, which no check can catch because an exchange of two identical units between groups leaves the extracted netlist unchanged, and two rows of the project's own that start with 'tool:', for the extractions of gain_ota and drv_net that signoff refuses (Layout).
+In the spec run of commit 13af276 the settle bench of both configurations gave no value at ss_cold: the post's check that the ADC's kick had happened asked for 0.3 V, and the extracted driver held the up kick to 0.2996 V there. The check now asks for 0.2 V (doc/failures/settle_kick_check.rst), and the `.ci/run` of commit b841522 reads 162.96 ns at ss_cold. Every row is met at every corner it is held at. All seven rows of signoff/core.toml were met, each on its leaf drawn with every other leaf drawn too, and that `.ci/run` ended `SIGNOFF OPEN core` on the planted fault below alone, with the other three layout faults caught (bank_group_seven_units, bank_unit_miswired and gain_unit_miswired), and caught all eight planted faults of signoff/readout.toml. signoff/pending keeps the planted fault bank_units_exchanged, which no check can catch because an exchange of two identical units between groups leaves the extracted netlist unchanged, and two rows of the project's own that start with 'tool:', for the extractions of gain_ota and drv_net that signoff refuses (Layout).
 
 The layouts cost up to 0.15 % of held gain and a few degrees of margin against the schematics of commit 4c81f1d: function_tt moved from -0.571 to -0.697 % and function_corners from -0.738 to -0.886 %, mostly through the gain stage's 1x gain and the driver's gain (the model bench fits 0.99898 against 0.99938 and 0.99896 against 0.99962 at tt), gain_stable lost 2.7 deg at ff_hot and driver_stable 2.1 deg, and overload_carry rose from 0.077 to 0.089 % at ff_hot_low through the wiring of gain_ota's sink.
 
@@ -181,7 +181,7 @@ CPU seconds (user and system) of one run at tt, from `/usr/bin/time signoff sim 
 | settle | readout | 15 s | 5 |
 | logic | readout | 7.3 s | 1, and six more under the planted sequencer slips |
 
-The extracted leaves first made every bench two to four times slower, because Magic extracts each finger of a transistor as a device of its own. layout/pex_netlist.tcl now joins the fingers of each transistor back into one multi-finger instance, as the schematic writes it, which took the five leaves on the project's extraction from 499 device instances to 276, MIM units and resistors included. gain_ota and drv_net, on signoff's own extraction, keep their fingers. The gains deck steps at most 40 ns on its code ramps and 80 ns in its frames (10 and 20 ns before), which moved no figure by more than 0.002 % at tt. `make test` runs the two configurations at once, so that the fault runs of each, which keep few cores busy, overlap the benches of the other. In the spec run behind the results table, `signoff run --only spec` took 377 s on signoff/core.toml and 1,190 s on signoff/readout.toml, run side by side on 8 cores while `make crossings` ran its four workers beside them. The whole `.ci/run` of commit b8fb481, before the leaves were drawn, took 33 min 11 s.
+The extracted leaves first made every bench two to four times slower, because Magic extracts each finger of a transistor as a device of its own. layout/pex_netlist.tcl now joins the fingers of each transistor back into one multi-finger instance, as the schematic writes it, which took the five leaves on the project's extraction from 499 device instances to 276, MIM units and resistors included. gain_ota and drv_net, on signoff's own extraction, keep their fingers. The gains deck steps at most 40 ns on its code ramps and 80 ns in its frames (10 and 20 ns before), which moved no figure by more than 0.002 % at tt. `make test` runs the two configurations at once, so that the fault runs of each, which keep few cores busy, overlap the benches of the other. In the clean-clone `.ci/run` of commit b841522 on 8 cores, the two configurations ran side by side: signoff/core.toml took 46 s of drc, 507 s of spec and 259 s of faults, and signoff/readout.toml 1,179 s of spec and 239 s of faults, and the whole `.ci/run` took 25 min 23 s. Its flow bench stopped early (doc/failures/make_test_flow_jobs.rst); the flow bench alone takes about two minutes and runs beside the others. The `.ci/run` of commit b8fb481, before the leaves were drawn, took 33 min 11 s.
 
 ## Layout of the project
 
