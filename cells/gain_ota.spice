@@ -47,8 +47,8 @@ xm2 mirror INN tail VSS sky130_fd_pr__nfet_01v8 w=120 l=1 nf=6 ad=17.4 as=17.4 p
 
 * mirror load
 * lvt, so the pair's drains sit near 1.2 V; a standard pfet puts them 0.06 V from triode at ss_cold
-xm3 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ lvt, at the second stage's current density
-xm4 first mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ as xm3
+xm3 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=4 ad=5.22 as=5.22 pd=37.16 ps=37.16 $ lvt, at the second stage's current density; four fingers to interleave with xm4
+xm4 first mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=4 ad=5.22 as=5.22 pd=37.16 ps=37.16 $ as xm3
 
 * second stage at the load's current density, 100 uA
 xm5 OUT first VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=4 ad=11.6 as=11.6 pd=92 ps=92 $ load current density, 100 uA
