@@ -166,7 +166,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below are from ``signoff run --only spec`` of commit 13af276 on both configurations at the five locked corners, on a clean clone after ``make rtl layout`` (2026-12-24), with every leaf simulated from its extracted layout (gain_ota and drv_net from signoff's own extraction). The settle figures come from the clean-clone ``.ci/run`` of commit b841522, whose other figures are the same, because the kick check of the post in the earlier run stopped it at ss_cold (doc/failures/settle_kick_check.rst). Typical is tt. Worst is the worst corner and, for the rows with mismatch samples, the worst sample, whose typical figure is the worst of the samples at tt. The source column says whether a figure comes from the transistors (extracted layout), the fitted model or the logic flow.
+The figures below are from ``signoff run --only spec`` of commit 13af276 on both configurations at the five locked corners, on a clean clone after ``make rtl layout`` (2026-12-24), with every leaf simulated from its extracted layout (gain_ota and drv_net from signoff's own extraction). The settle figures come from the clean-clone ``.ci/run`` of commit c01d06e, whose other figures are the same, because the kick check of the post in the earlier run stopped it at ss_cold (doc/failures/settle_kick_check.rst). Typical is tt. Worst is the worst corner and, for the rows with mismatch samples, the worst sample, whose typical figure is the worst of the samples at tt. The source column says whether a figure comes from the transistors (extracted layout), the fitted model or the logic flow.
 
 .. list-table::
    :header-rows: 1
@@ -513,7 +513,7 @@ Every leaf of the channel is drawn by a Magic script (layout/CELL.tcl over layou
      - 128,276 um^2
      - sum of the seven leaves, a lower bound
 
-Areas are the bounding boxes of the GDS that ``make layout`` writes. In the spec run of commit 13af276 signoff/core.toml read ctia_ota_stable 62.09 deg (ff_hot), int_bank_match 0.453 % (tt, sample 5), gain_ota_stable 72.86 deg (ff_hot), drv_ota_stable 67.62 deg (ff_hot) and bias_power 1.094 mW (tt), each on its own leaf drawn and the others drawn too. The ``.ci/run`` of commit b841522 read the same, with drv_net_settle 209.97 ns (ff_hot_low) and gain_net_match 0.210 % (tt, sample 5), the latter from the gains deck that its bench runs since. DRC, LVS and extraction of all seven leaves passed in that ``.ci/run``, whose layouts XOR empty against those of commit 13af276.
+Areas are the bounding boxes of the GDS that ``make layout`` writes. In the spec run of commit 13af276 signoff/core.toml read ctia_ota_stable 62.09 deg (ff_hot), int_bank_match 0.453 % (tt, sample 5), gain_ota_stable 72.86 deg (ff_hot), drv_ota_stable 67.62 deg (ff_hot) and bias_power 1.094 mW (tt), each on its own leaf drawn and the others drawn too. The ``.ci/run`` of commit c01d06e read the same, with drv_net_settle 209.97 ns (ff_hot_low) and gain_net_match 0.210 % (tt, sample 5), the latter from the gains deck that its bench runs since. DRC, LVS and extraction of all seven leaves passed in that ``.ci/run``. Its layout scripts are those of commit b841522, whose layouts XOR empty against those of commit 13af276.
 
 .. image:: int_bank.png
    :alt: int_bank

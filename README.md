@@ -18,7 +18,7 @@ The CTIA integrates on 1 to 16 units of 0.25 pF. The units that a gain code leav
 
 ## Results
 
-doc/datasheet.rst is the integrator's reference manual, with the pins, timing, operating conditions, electrical characteristics at every corner and the main curves. The table below gives the worst figure over the corners tt, ss_cold, ss_hot, ff_hot and ff_hot_low, and over the mismatch samples where a row has them, from spec/values.csv of `signoff run --only spec` on both configurations, run side by side on a clean clone of commit 13af276 after `make rtl layout` (2026-12-24). Every leaf of the channel is drawn, and every bench simulated its extraction (gain_ota and drv_net on signoff's own, the other five on the project's). signoff words every verdict of signoff/readout.toml "on the schematic", because that configuration is of kind models, and the only cells it names as simulated from a SPICE netlist are the kit's sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__inv_2 that drive the logic pins and the ADC switch in the benches. Later commits changed the layout scripts without changing a shape (the GDS of every leaf XORs empty against that run's), the settle post's kick check, as the next paragraph says, and the bench of gain_net_match, which now runs the gains deck. The clean-clone `.ci/run` of commit b841522 gave the same values.csv on both configurations, with the settle figures at every corner, gain_net_match from its new bench, and no flow figures, because the OpenROAD flow stopped there under the make flags that reached it (doc/failures/make_test_flow_jobs.rst). Both rows come from that run in the table. Read noise is an estimate from .noise in the two sampling states, since ngspice has no periodic noise analysis.
+doc/datasheet.rst is the integrator's reference manual, with the pins, timing, operating conditions, electrical characteristics at every corner and the main curves. The table below gives the worst figure over the corners tt, ss_cold, ss_hot, ff_hot and ff_hot_low, and over the mismatch samples where a row has them, from spec/values.csv of `signoff run --only spec` on both configurations, run side by side on a clean clone of commit 13af276 after `make rtl layout` (2026-12-24). Every leaf of the channel is drawn, and every bench simulated its extraction (gain_ota and drv_net on signoff's own, the other five on the project's). signoff words every verdict of signoff/readout.toml "on the schematic", because that configuration is of kind models, and the only cells it names as simulated from a SPICE netlist are the kit's sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__inv_2 that drive the logic pins and the ADC switch in the benches. Later commits changed the layout scripts without changing a shape (the GDS of every leaf XORs empty against that run's), the settle post's kick check, as the next paragraph says, and the bench of gain_net_match, which now runs the gains deck. The clean-clone `.ci/run` of commit c01d06e gave the same figures on both configurations (the worst of every row below and the noise bench's figure at every corner compared), with the settle figures at every corner, gain_net_match from its new bench, and the flow's figures, which the `.ci/run` of commit b841522 had not given because the OpenROAD flow stopped there under the make flags that reached it (doc/failures/make_test_flow_jobs.rst). Both rows come from the run of c01d06e in the table. Read noise is an estimate from .noise in the two sampling states, since ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -53,7 +53,7 @@ doc/datasheet.rst is the integrator's reference manual, with the pins, timing, o
 | drv_net_settle (signoff/core.toml) | at most 250 ns | 210.0 ns | ff_hot_low |
 | bias_power (signoff/core.toml), from a 6 us transient | at most 1.4 mW | 1.094 mW | tt |
 
-In the spec run of commit 13af276 the settle bench of both configurations gave no value at ss_cold: the post's check that the ADC's kick had happened asked for 0.3 V, and the extracted driver held the up kick to 0.2996 V there. The check now asks for 0.2 V (doc/failures/settle_kick_check.rst), and the `.ci/run` of commit b841522 reads 162.96 ns at ss_cold. Every row is met at every corner it is held at. All seven rows of signoff/core.toml were met, each on its leaf drawn with every other leaf drawn too, and that `.ci/run` ended `SIGNOFF OPEN core` on the planted fault below alone, with the other three layout faults caught (bank_group_seven_units, bank_unit_miswired and gain_unit_miswired), and caught all eight planted faults of signoff/readout.toml. signoff/pending keeps the planted fault bank_units_exchanged, which no check can catch because an exchange of two identical units between groups leaves the extracted netlist unchanged, and two rows of the project's own that start with 'tool:', for the extractions of gain_ota and drv_net that signoff refuses (Layout).
+In the spec run of commit 13af276 the settle bench of both configurations gave no value at ss_cold: the post's check that the ADC's kick had happened asked for 0.3 V, and the extracted driver held the up kick to 0.2996 V there. The check now asks for 0.2 V (doc/failures/settle_kick_check.rst), and the `.ci/run` of commit c01d06e reads 162.96 ns at ss_cold. Every row is met at every corner it is held at. All seven rows of signoff/core.toml were met, each on its leaf drawn with every other leaf drawn too, and that `.ci/run` ended `SIGNOFF OPEN core` on the planted fault below alone, with the other three layout faults caught (bank_group_seven_units, bank_unit_miswired and gain_unit_miswired), and caught all eight planted faults of signoff/readout.toml. signoff/pending keeps the planted fault bank_units_exchanged, which no check can catch because an exchange of two identical units between groups leaves the extracted netlist unchanged, and two rows of the project's own that start with 'tool:', for the extractions of gain_ota and drv_net that signoff refuses (Layout).
 
 The layouts cost up to 0.15 % of held gain and a few degrees of margin against the schematics of commit 4c81f1d: function_tt moved from -0.571 to -0.697 % and function_corners from -0.738 to -0.886 %, mostly through the gain stage's 1x gain and the driver's gain (the model bench fits 0.99898 against 0.99938 and 0.99896 against 0.99962 at tt), gain_stable lost 2.7 deg at ff_hot and driver_stable 2.1 deg, and overload_carry rose from 0.077 to 0.089 % at ff_hot_low through the wiring of gain_ota's sink.
 
@@ -181,7 +181,7 @@ CPU seconds (user and system) of one run at tt, from `/usr/bin/time signoff sim 
 | settle | readout | 15 s | 5 |
 | logic | readout | 7.3 s | 1, and six more under the planted sequencer slips |
 
-The extracted leaves first made every bench two to four times slower, because Magic extracts each finger of a transistor as a device of its own. layout/pex_netlist.tcl now joins the fingers of each transistor back into one multi-finger instance, as the schematic writes it, which took the five leaves on the project's extraction from 499 device instances to 276, MIM units and resistors included. gain_ota and drv_net, on signoff's own extraction, keep their fingers. The gains deck steps at most 40 ns on its code ramps and 80 ns in its frames (10 and 20 ns before), which moved no figure by more than 0.002 % at tt. `make test` runs the two configurations at once, so that the fault runs of each, which keep few cores busy, overlap the benches of the other. In the clean-clone `.ci/run` of commit b841522 on 8 cores, the two configurations ran side by side: signoff/core.toml took 46 s of drc, 507 s of spec and 259 s of faults, and signoff/readout.toml 1,179 s of spec and 239 s of faults, and the whole `.ci/run` took 25 min 23 s. Its flow bench stopped early (doc/failures/make_test_flow_jobs.rst); the flow bench alone takes about two minutes and runs beside the others. The `.ci/run` of commit b8fb481, before the leaves were drawn, took 33 min 11 s.
+The extracted leaves first made every bench two to four times slower, because Magic extracts each finger of a transistor as a device of its own. layout/pex_netlist.tcl now joins the fingers of each transistor back into one multi-finger instance, as the schematic writes it, which took the five leaves on the project's extraction from 499 device instances to 276, MIM units and resistors included. gain_ota and drv_net, on signoff's own extraction, keep their fingers. The gains deck steps at most 40 ns on its code ramps and 80 ns in its frames (10 and 20 ns before), which moved no figure by more than 0.002 % at tt. `make test` runs the two configurations at once, so that the fault runs of each, which keep few cores busy, overlap the benches of the other. In the clean-clone `.ci/run` of commit c01d06e on 8 cores (2026-12-24), the two configurations ran side by side: signoff/core.toml took 32 s of drc, 259 s of spec and 144 s of faults, and signoff/readout.toml 660 s of spec and 129 s of faults, with the flow bench among them, and the whole `.ci/run`, package installation included, took 14 min 0 s. The clean-clone `.ci/run` of commit b841522, whose flow bench stopped early (doc/failures/make_test_flow_jobs.rst), had taken 25 min 23 s with 1,179 s of readout spec; what else ran on the machine then was not recorded. The `.ci/run` of commit b8fb481, before the leaves were drawn, took 33 min 11 s.
 
 ## Layout of the project
 
