@@ -21,9 +21,7 @@ set rows [list \
           [list cascode_3 $cascode {*}[closed 4 IBIAS s3 IB_DRV] VDD]] \
 ]
 
-load $top
-units microns
-box values 0 0 0 0
+begin $top
 
 # a dummy's outer strip goes to the line of the strip beside it, on the same net
 set dummy_strips follow

@@ -57,9 +57,7 @@ set rows [list \
     $resistors \
 ]
 
-load $top
-units microns
-box values 0 0 0 0
+begin $top
 
 # rows, each below the last
 set left_edge 2.0

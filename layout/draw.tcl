@@ -74,6 +74,13 @@ proc pin {name layer x y} {
     label $name center $layer
 }
 
+# a new cell, in microns
+proc begin {top} {
+    load $top
+    units microns
+    box values 0 0 0 0
+}
+
 # drc with the rules that signoff uses, then the cell, its devices and gds
 proc finish {top} {
     select top cell

@@ -13,9 +13,7 @@ set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.15 n
 load $switch
 set ring_x [expr {[lindex [property FIXED_BBOX] 2] * 0.005}]
 
-load $top
-units microns
-box values 0 0 0 0
+begin $top
 
 # capacitor array
 # 4 x 6 grid, column pitch 16 um and row pitch 15 um; the outer ring is dummies

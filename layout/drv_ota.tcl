@@ -59,9 +59,7 @@ set rows [list \
     [list [list miller [mim_cell 30.8] z OUT VSS]] \
 ]
 
-load $top
-units microns
-box values 0 0 0 0
+begin $top
 
 # lines and trunks in this order from the devices outward, so that d1 and d2
 # never lie side by side; OUT gets wide lines and a wide trunk, since it drives

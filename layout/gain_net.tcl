@@ -73,9 +73,7 @@ foreach {group w_sample w_tie} {a 1 4  b 1 4  c 2 8} {
 set reset_band [dict create devices [list [list [mos pfet_01v8_lvt 8 0.35 1 1] rst_n OUT SUM]] \
     up {SUM rst_n} down {OUT VDD}]
 
-load $top
-units microns
-box values 0 0 0 0
+begin $top
 
 # capacitor array
 # 7 x 6 grid at 16 by 14 um; the outer ring is dummies

@@ -33,9 +33,7 @@ set rows [list \
           [list sink [mos nfet_01v8 20 2 4] {*}[plain 4 bias VSS OUT] VSS]] \
 ]
 
-load $top
-units microns
-box values 0 0 0 0
+begin $top
 
 # a dummy's outer strip is on the net of the strip beside it and goes to that
 # strip's line; gate bars stop at their device, so the inputs pass nothing else

@@ -19,9 +19,7 @@ foreach {group w nf} {3 4 2  2 4 1  1 2 1  0 1 1} {
 # contacts at the centre and no metal1 strips, which would couple IN to OUT
 set reset [mos nfet_01v8 4 0.15 1 1]
 
-load $top
-units microns
-box values 0 0 0 0
+begin $top
 
 # capacitor array
 # 6 x 6 grid, column pitch 16 um and row pitch 14 um; the outer ring is dummies
