@@ -64,6 +64,24 @@ proc pad_offset {device} {
     expr {[string match pfet* [dict get $device type]] ? 0.205 : 0.16}
 }
 
+# gate pads above and below the fingers from left, joined right of the guard ring;
+# returns the gate via
+proc gate_pads {device x y left} {
+    set rx [dict get $device ring_x]
+    set pad [expr {[dict get $device w] / 2.0 + [pad_offset $device]}]
+    set right [expr {$x + $rx + 0.76}]
+    foreach side {1 -1} {
+        set y1 [expr {$y + $side * $pad}]
+        set y2 [expr {$y + $side * ($pad + 0.23)}]
+        rect metal1 $left [expr {min($y1, $y2)}] $right [expr {max($y1, $y2)}]
+    }
+    rect metal1 [expr {$x + $rx + 0.44}] [expr {$y - $pad - 0.23}] $right [expr {$y + $pad + 0.23}]
+    set gx [expr {$x + $rx + 0.6}]
+    set gy [expr {$y + $pad + 0.115}]
+    via via1 $gx $gy 0.13 0.13
+    list $gx $gy
+}
+
 proc place {cell x y} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent ${x}um ${y}um

@@ -173,19 +173,9 @@ proc transistor {device x y nets lines} {
     lassign $nets gate ring first second
 
     # gate pads, above and below each finger, joined on the right
-    set pad [expr {$w / 2.0 + [pad_offset $device]}]
     set pitch [expr {$l + 0.29}]
     set left [expr {$x - ($nf - 1) * $pitch / 2.0 - max(($l - 0.04) / 2.0, 0.145)}]
-    set right [expr {$x + $rx + 0.76}]
-    foreach side {1 -1} {
-        set y1 [expr {$y + $side * $pad}]
-        set y2 [expr {$y + $side * ($pad + 0.23)}]
-        rect metal1 $left [expr {min($y1, $y2)}] $right [expr {max($y1, $y2)}]
-    }
-    rect metal1 [expr {$x + $rx + 0.44}] [expr {$y - $pad - 0.23}] $right [expr {$y + $pad + 0.23}]
-    set gx [expr {$x + $rx + 0.6}]
-    set gy [expr {$y + $pad + 0.115}]
-    via via1 $gx $gy 0.13 0.13
+    lassign [gate_pads $device $x $y $left] gx gy
     drop $gx $gy [dict get $lines $gate]
 
     # guard ring, contacted on its left side
