@@ -153,6 +153,14 @@ proc merge_fingers {devices} {
             continue
         }
         set total [dict get $merged $key values]
+        # a finger turned the other way has its drain on the joined source
+        if {$drain ne [lindex [dict get $merged $key ends] 0]} {
+            set turned [dict create]
+            dict for {name value} $values {
+                dict set turned [string map {ad as as ad pd ps ps pd} $name] $value
+            }
+            set values $turned
+        }
         foreach name {w nf ad as pd ps} {
             if {[dict exists $values $name]} {
                 set sum [expr {[dict exists $total $name] ? [dict get $total $name] : 0}]

@@ -108,6 +108,20 @@ test merge-1 {fingers of one transistor join, widths and areas summed} {
     }
 } {{xm1 d g s b sky130_fd_pr__nfet_01v8 nf=4 ad=2.32 pd=16.58 as=2.9 ps=20.87 w=16 l=2}}
 
+test merge-1a {a finger turned the other way adds its drain area to the source} {
+    merge_fingers {
+        {xm1 d g s b sky130_fd_pr__nfet_01v8 ad=1 pd=10 as=2 ps=20 w=4 l=2}
+        {xm1_2 s g d b sky130_fd_pr__nfet_01v8 ad=4 pd=40 as=8 ps=80 w=4 l=2}
+    }
+} {{xm1 d g s b sky130_fd_pr__nfet_01v8 nf=2 ad=9 pd=90 as=6 ps=60 w=8 l=2}}
+
+test merge-1b {the same two fingers in the other order} {
+    merge_fingers {
+        {xm1_2 s g d b sky130_fd_pr__nfet_01v8 ad=4 pd=40 as=8 ps=80 w=4 l=2}
+        {xm1 d g s b sky130_fd_pr__nfet_01v8 ad=1 pd=10 as=2 ps=20 w=4 l=2}
+    }
+} {{xm1_2 s g d b sky130_fd_pr__nfet_01v8 nf=2 ad=6 pd=60 as=9 ps=90 w=8 l=2}}
+
 test merge-2 {fingers on another gate, length or width stay apart} {
     llength [merge_fingers {
         {xa d g s b sky130_fd_pr__nfet_01v8 w=4 l=2}
