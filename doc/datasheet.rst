@@ -26,7 +26,7 @@ The photocurrent leaves IN, so the CTIA output rises from VREF, the inverting ga
 
    V_{OUT} - V_{REF} = \frac{G \, I \, T}{N \, C_u}, \qquad N = 1 + \mathrm{CS}, \quad G \in \{1, 2, 4\}, \quad T = 20\ \mu s, \quad C_u = 0.25\ \mathrm{pF}
 
-which is 2.563 uV per electron at N = 1 and 4x. Full scale is 0.8 V of driver swing, 10 nA at N = 1 and 1x and 160 nA at N = 16 and 1x.
+which is 2.563 uV per electron at N = 1 and 4x. Full scale is 0.8 V of driver swing, which the nominal unit reaches at 10 nA at N = 1 and 1x and 160 nA at N = 16 and 1x.
 
 Pins
 ----
@@ -160,8 +160,8 @@ Operating conditions
      - 5 pF
      - sampling capacitor behind a switch
    * - photocurrent
-     - 0 to 10 nA x N / G
-     - leaving IN; full scale is 0.8 V at OUT
+     - 0 to 0.8 V x N C_u / (G T)
+     - leaving IN; 10 nA x N / G with the nominal 0.25 pF unit and 12.5 % less with the low MIM unit. Above 0.8 V at OUT the output compresses at ss, 85 C and 1.71 V.
 
 Electrical characteristics
 --------------------------
